@@ -1,10 +1,11 @@
 CONFIG := signoff/silk_turn.toml
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 
-.PHONY: all rtl demo test pytest signoff lock cputime dc-mismatch tgate-sweep comparator-bench design-benches clean
+.PHONY: all rtl layout demo test pytest signoff lock cputime dc-mismatch tgate-sweep comparator-bench design-benches clean
 
-all: rtl
+all: rtl layout
 
 # CONTROLLER IMAGE FOR D_COSIM
 rtl: $(BUILD)/rtl/adc_ctrl.vvp
@@ -12,6 +13,15 @@ rtl: $(BUILD)/rtl/adc_ctrl.vvp
 $(BUILD)/rtl/adc_ctrl.vvp: benches/adc_ctrl_cosim.sv rtl/adc_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# DRAWN CORE
+# One klayout.db script per drawn block, writing GDS into build/
+DRAWN := $(basename $(notdir $(wildcard layout/[a-z]*_layout.py)))
+layout: $(patsubst %_layout,$(BUILD)/layout/%.gds,$(DRAWN))
+
+$(BUILD)/layout/%.gds: layout/%_layout.py
+	mkdir -p $(dir $@)
+	$(LAYOUT_PYTHON) $< $@
 
 # TYPICAL CONVERSION
 demo: rtl
@@ -24,7 +34,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 lock:

@@ -6,7 +6,7 @@ xchop sump sumn ina inb outp outn oa ob on on_b 0 vdd vdd 0 chopper
 
 * SWITCHES AND CAPACITORS
 * Set A amplifies with d = 0, set B samples the residue.
-xcap ta_p sa_p fa_p ta_n sa_n fa_n tb_p sb_p fb_p tb_n sb_n fb_n cap_array
+xcap ta_p sa_p fa_p ta_n sa_n fa_n tb_p sb_p fb_p tb_n sb_n fb_n 0 cap_array
 xsw vinp vinn outp outn sump sumn refp refn vcmi vcm cinp cinn
 + ta_p sa_p fa_p ta_n sa_n fa_n tb_p sb_p fb_p tb_n sb_n fb_n
 + 0 vdd 0 vdd 0 vdd on on_b vdd 0 0 vdd 0 vdd on on_b

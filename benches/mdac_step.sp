@@ -30,7 +30,7 @@ vph2 ph2 0 pulse(0 {vdd} {half} 1n 1n {half-4n} {2*half})
 vph2b ph2b 0 pulse({vdd} 0 {half} 1n 1n {half-4n} {2*half})
 
 * SWITCHES AND CAPACITORS
-xcap ta_p sa_p fa_p ta_n sa_n fa_n tb_p sb_p fb_p tb_n sb_n fb_n cap_array
+xcap ta_p sa_p fa_p ta_n sa_n fa_n tb_p sb_p fb_p tb_n sb_n fb_n 0 cap_array
 xsw vinp vinn outp outn sump sumn refp refn vcmi vcm cinp cinn
 + ta_p sa_p fa_p ta_n sa_n fa_n tb_p sb_p fb_p tb_n sb_n fb_n
 + a_vin a_vin_b a_topv a_topv_b a_out a_out_b a_cf a_cf_b a_top a_top_b a_dp a_dp_b a_dn a_dn_b a_dz a_dz_b

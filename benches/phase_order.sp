@@ -41,7 +41,7 @@ xphase clk conv_o conv_e clr mux hi lo
 + a_vin a_vin_b a_topv a_topv_b a_out a_out_b a_cf a_cf_b a_top a_top_b a_dp a_dp_b a_dn a_dn_b a_dz a_dz_b
 + b_topv b_topv_b b_out b_out_b b_cf b_cf_b b_top b_top_b b_dp b_dp_b b_dn b_dn_b b_dz b_dz_b b_cfz b_cfz_b
 + m_vin m_vin_b m_out m_out_b ch_s ch_s_b ch_x ch_x_b cmp_clk ph1 ph1b ph2 ph2b vdd 0 phase_gen
-xcaps ta_p sa_p fa_p ta_n sa_n fa_n tb_p sb_p fb_p tb_n sb_n fb_n cap_array
+xcaps ta_p sa_p fa_p ta_n sa_n fa_n tb_p sb_p fb_p tb_n sb_n fb_n 0 cap_array
 xswitch vinp vinn outp outn sump sumn refp refn vcmi vcm cinp cinn
 + ta_p sa_p fa_p ta_n sa_n fa_n tb_p sb_p fb_p tb_n sb_n fb_n
 + a_vin a_vin_b a_topv a_topv_b a_out a_out_b a_cf a_cf_b a_top a_top_b a_dp a_dp_b a_dn a_dn_b a_dz a_dz_b

@@ -12,7 +12,7 @@ xcmfb oa ob cmc vcm vbcm ph1 ph1b ph2 ph2b vdd vss cmfb
 xchop sump sumn ina inb outp outn oa ob ch_s ch_s_b ch_x ch_x_b vdd vss chopper
 
 * MDAC
-xcaps ta_p sa_p fa_p ta_n sa_n fa_n tb_p sb_p fb_p tb_n sb_n fb_n cap_array
+xcaps ta_p sa_p fa_p ta_n sa_n fa_n tb_p sb_p fb_p tb_n sb_n fb_n vss cap_array
 xswitch vinp vinn outp outn sump sumn refp refn vcmi vcm cinp cinn
 + ta_p sa_p fa_p ta_n sa_n fa_n tb_p sb_p fb_p tb_n sb_n fb_n
 + a_vin a_vin_b a_topv a_topv_b a_out a_out_b a_cf a_cf_b a_top a_top_b a_dp a_dp_b a_dn a_dn_b a_dz a_dz_b
