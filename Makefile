@@ -3,7 +3,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 
-.PHONY: all rtl layout demo test pytest signoff lock cputime dc-mismatch tgate-sweep comparator-bench design-benches clean
+.PHONY: all rtl layout demo test pytest signoff lock cputime dc-mismatch crossings tgate-sweep comparator-bench design-benches clean
 
 all: rtl layout
 
@@ -34,8 +34,11 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each to its own verdict
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl layout
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 lock:
 	signoff lock
@@ -44,15 +47,18 @@ lock:
 cputime: rtl
 	/usr/bin/time -f "adc_dc at tt: user %U s, elapsed %e s" signoff sim $(CONFIG) adc_dc --corner tt --out $(BUILD)/cputime
 
-dc-mismatch: rtl
-	signoff sim $(CONFIG) adc_dc --corner tt --samples 4 --out $(BUILD)/dc-mismatch
+dc-mismatch: rtl layout
+	for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) adc_dc --corner $$corner --samples 4 --out $(BUILD)/dc-mismatch/$$corner; done
+
+crossings: rtl layout
+	signoff sim sweeps/crossings.toml amp_loop cm_loop mdac_step mdac_offset bias_startup comparator boot_ron phase_order --out $(BUILD)/crossings
 
 tgate-sweep:
 	signoff sim $(CONFIG) tgate_ron --corner slow_cold
 	signoff sim $(CONFIG) tgate_ron --corner tt
 
 comparator-bench:
-	for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) comparator --corner $$corner; done
+	for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) comparator --corner $$corner --samples 20 --out $(BUILD)/comparator/$$corner; done
 
 design-benches:
 	signoff sim $(CONFIG) tgate_ron boot_ron phase_order comparator --out $(BUILD)/design

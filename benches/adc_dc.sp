@@ -4,7 +4,7 @@ adc_dc whole converter converting eight DC inputs
 * sampling edge, and a near full-scale input follows the opposite one.
 .include $ROOT/cells/adc_core.spice
 .include $ROOT/cells/mdac_switches.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param tper=416.6667n t1={200n+tper}
 .param vin1=-0.7812 vin2=0.7734 vin3=-0.5 vin4=0.52 vin5=-0.2617 vin6=0.1289 vin7=-0.0195 vin8=0.3359

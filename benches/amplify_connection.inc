@@ -22,7 +22,7 @@ von on onstep 0
 vonstep onstep 0 pwl(0 0 20n 0 21n {vdd})
 vonb on_b onbstep {vdd}
 vonbstep onbstep 0 pwl(0 0 20n 0 21n {-vdd})
-.ic v(ina)=0.6 v(inb)=0.6 v(oa)=0.9 v(ob)=0.9 v(fa_p)=0.9 v(fa_n)=0.9 v(sb_p)=0.9 v(sb_n)=0.9 v(fb_p)=0.9 v(fb_n)=0.9 v(cinp)=0.9 v(cinn)=0.9
+.ic v(ina)=0.6 v(inb)=0.6 v(sa_p)=0.9 v(sa_n)=0.9 v(oa)=0.9 v(ob)=0.9 v(fa_p)=0.9 v(fa_n)=0.9 v(sb_p)=0.9 v(sb_n)=0.9 v(fb_p)=0.9 v(fb_n)=0.9 v(cinp)=0.9 v(cinn)=0.9
 
 * COMPARATORS
 * held in reset, as between strobes, with their SR latches and idle tails

@@ -1,12 +1,19 @@
-residue settling after full-scale steps in the MDAC
+residue settling and static error of the MDAC in the converter's own sequence
+* adc_core runs three short conversions, each from set B's clear through
+* P13 to P15, with the controller's levels typed in. The inputs +0.79 V,
+* -0.79 V and +0.19 V give full-scale residues with d = +1 and -1, the
+* chopper's swap in P14 (the amplifier's outputs move by r1 + r2, about
+* 1.5 V) and d = 0 steps.
+.include $ROOT/cells/adc_core.spice
 .include $ROOT/cells/mdac_switches.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option reltol=1e-4
+.options klu
 
-.param half=208.333n
+.param tper=416.6667n t0=200n
+.param vin1=0.79 vin2=-0.79 vin3=0.19
 
-* SUPPLY, REFERENCE AND INPUT
-* vin is -0.4 V while set A tracks, then +0.8 V and -0.8 V for its two
-* later samples (differential, through 1 kohm per side).
+* SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 vrefp refp_src 0 1.3
 vrefn refn_src 0 0.5
@@ -14,109 +21,118 @@ rrefp refp_src refp 50
 rrefn refn_src refn 50
 crefp refp 0 100p
 crefn refn 0 100p
-vinp vinp_src 0 pwl(0 0.7 450n 0.7 460n 1.3 870n 1.3 880n 0.5)
-vinn vinn_src 0 pwl(0 1.1 450n 1.1 460n 0.5 870n 0.5 880n 1.3)
+
+* INPUT THROUGH THE CHANNEL MULTIPLEXER
+* Each input changes early in the clear phase, while set A tracks.
+vinp vinp_src 0 pwl(0 {0.9+vin1/2}
++ {t0+3.5*tper+10n} {0.9+vin1/2} {t0+3.5*tper+12n} {0.9+vin2/2}
++ {t0+6.5*tper+10n} {0.9+vin2/2} {t0+6.5*tper+12n} {0.9+vin3/2})
+vinn vinn_src 0 pwl(0 {0.9-vin1/2}
++ {t0+3.5*tper+10n} {0.9-vin1/2} {t0+3.5*tper+12n} {0.9-vin2/2}
++ {t0+6.5*tper+10n} {0.9-vin2/2} {t0+6.5*tper+12n} {0.9-vin3/2})
 rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
 
-* BIAS, AMPLIFIER, CHOPPER AND COMMON-MODE FEEDBACK
-xbias refp refn ibias vcmi vcm thr_hi thr_lo vdd 0 bias_gen
-xamp inb ina oa ob cmc vbcm ibias vdd 0 residue_amp
-xcmfb oa ob cmc vcm vbcm ph1 ph1b ph2 ph2b vdd 0 cmfb
-xchop sump sumn ina inb outp outn oa ob ch_s ch_s_b ch_x ch_x_b vdd 0 chopper
-vph1 ph1 0 pulse({vdd} 0 {half-3n} 1n 1n {half+2n} {2*half})
-vph1b ph1b 0 pulse(0 {vdd} {half-3n} 1n 1n {half+2n} {2*half})
-vph2 ph2 0 pulse(0 {vdd} {half} 1n 1n {half-4n} {2*half})
-vph2b ph2b 0 pulse({vdd} 0 {half} 1n 1n {half-4n} {2*half})
+* CLOCK
+* rises at t0 + n tper, the start of each odd phase
+vddbench vddb 0 {vdd}
+vclk clk_src 0 pulse({vdd} 0 {t0} 1n 1n {tper/2-1n} {tper})
+xclkbuf clk_src 0 0 vddb vddb clk sky130_fd_sc_hd__inv_4
 
-* SWITCHES AND CAPACITORS
-xcap ta_p sa_p fa_p ta_n sa_n fa_n tb_p sb_p fb_p tb_n sb_n fb_n 0 cap_array
-xsw vinp vinn outp outn sump sumn refp refn vcmi vcm cinp cinn
-+ ta_p sa_p fa_p ta_n sa_n fa_n tb_p sb_p fb_p tb_n sb_n fb_n
-+ a_vin a_vin_b a_topv a_topv_b a_out a_out_b a_cf a_cf_b a_top a_top_b a_dp a_dp_b a_dn a_dn_b a_dz a_dz_b
-+ b_topv b_topv_b b_out b_out_b b_cf b_cf_b b_top b_top_b b_dp b_dp_b b_dn b_dn_b b_dz b_dz_b b_cfz b_cfz_b
-+ m_vin m_vin_b m_out m_out_b vdd 0 mdac_switches
+* CONTROLLER LEVELS
+* As the controller sets them, 0.1 ns after the clock edge half a cycle
+* ahead of the phase they gate. Cycle n starts at t0 + n tper. Cycle 0 is
+* P21 and P22 (clr), cycle 1 P11 and P12 (mux), cycle 2 P13 and P14, cycle 3
+* P15 and a clear in place of P16. Cycles 4 to 6 and 7 to 9 repeat 1 to 3.
+vclr clr 0 pwl(0 0 {t0+0.1n} 0 {t0+0.2n} {vdd} {t0+tper+0.1n} {vdd} {t0+tper+0.2n} 0
++ {t0+3*tper+0.1n} 0 {t0+3*tper+0.2n} {vdd} {t0+4*tper+0.1n} {vdd} {t0+4*tper+0.2n} 0
++ {t0+6*tper+0.1n} 0 {t0+6*tper+0.2n} {vdd} {t0+7*tper+0.1n} {vdd} {t0+7*tper+0.2n} 0)
+vmux mux 0 pwl(0 0 {t0+tper+0.1n} 0 {t0+tper+0.2n} {vdd} {t0+2*tper+0.1n} {vdd} {t0+2*tper+0.2n} 0
++ {t0+4*tper+0.1n} 0 {t0+4*tper+0.2n} {vdd} {t0+5*tper+0.1n} {vdd} {t0+5*tper+0.2n} 0
++ {t0+7*tper+0.1n} 0 {t0+7*tper+0.2n} {vdd} {t0+8*tper+0.1n} {vdd} {t0+8*tper+0.2n} 0)
+vconvo conv_o 0 pwl(0 0 {t0+1.5*tper+0.1n} 0 {t0+1.5*tper+0.2n} {vdd} {t0+3.5*tper+0.1n} {vdd} {t0+3.5*tper+0.2n} 0
++ {t0+4.5*tper+0.1n} 0 {t0+4.5*tper+0.2n} {vdd} {t0+6.5*tper+0.1n} {vdd} {t0+6.5*tper+0.2n} 0
++ {t0+7.5*tper+0.1n} 0 {t0+7.5*tper+0.2n} {vdd} {t0+9.5*tper+0.1n} {vdd} {t0+9.5*tper+0.2n} 0)
+vconve conv_e 0 pwl(0 0 {t0+2*tper+0.1n} 0 {t0+2*tper+0.2n} {vdd} {t0+3*tper+0.1n} {vdd} {t0+3*tper+0.2n} 0
++ {t0+5*tper+0.1n} 0 {t0+5*tper+0.2n} {vdd} {t0+6*tper+0.1n} {vdd} {t0+6*tper+0.2n} 0
++ {t0+8*tper+0.1n} 0 {t0+8*tper+0.2n} {vdd} {t0+9*tper+0.1n} {vdd} {t0+9*tper+0.2n} 0)
 
-* COMPARATORS
-* SR latches and idle tails start from nodesets
-.nodeset v(cmphi)=0 v(cmphi_b)=1.6 v(cmplo)=0 v(cmplo_b)=1.6 v(xcmphi.tail)=0.35 v(xcmplo.tail)=0.35
-xcmphi cinp cinn thr_hi thr_lo strobe cmphi cmphi_b vdd 0 comparator
-xcmplo cinp cinn thr_lo thr_hi strobe cmplo cmplo_b vdd 0 comparator
-vstrobe strobe 0 pulse(0 {vdd} {half-6n} 1n 1n 4n {half})
-
-* SWITCH CONTROLS
-* Phases of 208 ns from t = 0: set B is cleared, then holds d = 0 while set A
-* tracks vin; A then amplifies with d = 0, +1 and -1 in the third, fifth and
-* seventh phases, and B with d = -1 and +1 between them. Top-plate sampling
-* switches and the amplifying set's DAC and Cf switches follow the early
-* phases, which fall 3 ns before the others. The clear switches close at
-* 20 ns, after their bootstrap capacitors have charged.
-va_vin a_vin 0 pwl(0n {vdd} 413.666n {vdd} 414.666n 0 624.999n 0 625.999n {vdd} 830.332n {vdd} 831.332n 0 1041.66n 0 1042.66n {vdd} 1247n {vdd} 1248n 0)
-va_vin_b a_vin_b 0 pwl(0n 0 413.666n 0 414.666n {vdd} 624.999n {vdd} 625.999n 0 830.332n 0 831.332n {vdd} 1041.66n {vdd} 1042.66n 0 1247n 0 1248n {vdd})
-va_topv a_topv 0 pwl(0n {vdd} 410.666n {vdd} 411.666n 0 624.999n 0 625.999n {vdd} 827.332n {vdd} 828.332n 0 1041.66n 0 1042.66n {vdd} 1244n {vdd} 1245n 0)
-va_topv_b a_topv_b 0 pwl(0n 0 410.666n 0 411.666n {vdd} 624.999n {vdd} 625.999n 0 827.332n 0 828.332n {vdd} 1041.66n {vdd} 1042.66n 0 1244n 0 1245n {vdd})
-va_out a_out 0 0
-va_out_b a_out_b 0 {vdd}
-va_cf a_cf 0 pwl(0n 0 416.666n 0 417.666n {vdd} 618.999n {vdd} 619.999n 0 833.332n 0 834.332n {vdd} 1035.66n {vdd} 1036.66n 0 1250n 0 1251n {vdd} 1452.33n {vdd} 1453.33n 0)
-va_cf_b a_cf_b 0 pwl(0n {vdd} 416.666n {vdd} 417.666n 0 618.999n 0 619.999n {vdd} 833.332n {vdd} 834.332n 0 1035.66n 0 1036.66n {vdd} 1250n {vdd} 1251n 0 1452.33n 0 1453.33n {vdd})
-va_top a_top 0 pwl(0n 0 416.666n 0 417.666n {vdd} 621.999n {vdd} 622.999n 0 833.332n 0 834.332n {vdd} 1038.66n {vdd} 1039.66n 0 1250n 0 1251n {vdd} 1455.33n {vdd} 1456.33n 0)
-va_top_b a_top_b 0 pwl(0n {vdd} 416.666n {vdd} 417.666n 0 621.999n 0 622.999n {vdd} 833.332n {vdd} 834.332n 0 1038.66n 0 1039.66n {vdd} 1250n {vdd} 1251n 0 1455.33n 0 1456.33n {vdd})
-va_dp a_dp 0 pwl(0n 0 833.332n 0 834.332n {vdd} 1035.66n {vdd} 1036.66n 0)
-va_dp_b a_dp_b 0 pwl(0n {vdd} 833.332n {vdd} 834.332n 0 1035.66n 0 1036.66n {vdd})
-va_dn a_dn 0 pwl(0n 0 1250n 0 1251n {vdd} 1452.33n {vdd} 1453.33n 0)
-va_dn_b a_dn_b 0 pwl(0n {vdd} 1250n {vdd} 1251n 0 1452.33n 0 1453.33n {vdd})
-va_dz a_dz 0 pwl(0n 0 416.666n 0 417.666n {vdd} 618.999n {vdd} 619.999n 0)
-va_dz_b a_dz_b 0 pwl(0n {vdd} 416.666n {vdd} 417.666n 0 618.999n 0 619.999n {vdd})
-vb_topv b_topv 0 pwl(0n {vdd} 202.333n {vdd} 203.333n 0 416.666n 0 417.666n {vdd} 618.999n {vdd} 619.999n 0 833.332n 0 834.332n {vdd} 1035.66n {vdd} 1036.66n 0 1250n 0 1251n {vdd} 1452.33n {vdd} 1453.33n 0)
-vb_topv_b b_topv_b 0 pwl(0n 0 202.333n 0 203.333n {vdd} 416.666n {vdd} 417.666n 0 618.999n 0 619.999n {vdd} 833.332n {vdd} 834.332n 0 1035.66n 0 1036.66n {vdd} 1250n {vdd} 1251n 0 1452.33n 0 1453.33n {vdd})
-vb_out b_out 0 pwl(0n 0 416.666n 0 417.666n {vdd} 621.999n {vdd} 622.999n 0 833.332n 0 834.332n {vdd} 1038.66n {vdd} 1039.66n 0 1250n 0 1251n {vdd} 1455.33n {vdd} 1456.33n 0)
-vb_out_b b_out_b 0 pwl(0n {vdd} 416.666n {vdd} 417.666n 0 621.999n 0 622.999n {vdd} 833.332n {vdd} 834.332n 0 1038.66n 0 1039.66n {vdd} 1250n {vdd} 1251n 0 1455.33n 0 1456.33n {vdd})
-vb_cf b_cf 0 pwl(0n 0 208.333n 0 209.333n {vdd} 410.666n {vdd} 411.666n 0 416.666n 0 417.666n {vdd} 827.332n {vdd} 828.332n 0 833.332n 0 834.332n {vdd} 1244n {vdd} 1245n 0 1250n 0 1251n {vdd} 1455.33n {vdd} 1456.33n 0)
-vb_cf_b b_cf_b 0 pwl(0n {vdd} 208.333n {vdd} 209.333n 0 410.666n 0 411.666n {vdd} 416.666n {vdd} 417.666n 0 827.332n 0 828.332n {vdd} 833.332n {vdd} 834.332n 0 1244n 0 1245n {vdd} 1250n {vdd} 1251n 0 1455.33n 0 1456.33n {vdd})
-vb_top b_top 0 pwl(0n 0 208.333n 0 209.333n {vdd} 413.666n {vdd} 414.666n 0 624.999n 0 625.999n {vdd} 830.332n {vdd} 831.332n 0 1041.66n 0 1042.66n {vdd} 1247n {vdd} 1248n 0)
-vb_top_b b_top_b 0 pwl(0n {vdd} 208.333n {vdd} 209.333n 0 413.666n 0 414.666n {vdd} 624.999n {vdd} 625.999n 0 830.332n 0 831.332n {vdd} 1041.66n {vdd} 1042.66n 0 1247n 0 1248n {vdd})
-vb_dp b_dp 0 pwl(0n 0 1041.66n 0 1042.66n {vdd} 1244n {vdd} 1245n 0)
-vb_dp_b b_dp_b 0 pwl(0n {vdd} 1041.66n {vdd} 1042.66n 0 1244n 0 1245n {vdd})
-vb_dn b_dn 0 pwl(0n 0 624.999n 0 625.999n {vdd} 827.332n {vdd} 828.332n 0)
-vb_dn_b b_dn_b 0 pwl(0n {vdd} 624.999n {vdd} 625.999n 0 827.332n 0 828.332n {vdd})
-vb_dz b_dz 0 pwl(0n 0 20n 0 21n {vdd} 410.666n {vdd} 411.666n 0)
-vb_dz_b b_dz_b 0 pwl(0n {vdd} 20n {vdd} 21n 0 410.666n 0 411.666n {vdd})
-vb_cfz b_cfz 0 pwl(0n 0 20n 0 21n {vdd} 202.333n {vdd} 203.333n 0)
-vb_cfz_b b_cfz_b 0 pwl(0n {vdd} 20n {vdd} 21n 0 202.333n 0 203.333n {vdd})
-vm_vin m_vin 0 pwl(0n {vdd} 413.666n {vdd} 414.666n 0)
-vm_vin_b m_vin_b 0 pwl(0n 0 413.666n 0 414.666n {vdd})
-vm_out m_out 0 pwl(0n 0 416.666n 0 417.666n {vdd} 1455.33n {vdd} 1456.33n 0)
-vm_out_b m_out_b 0 pwl(0n {vdd} 416.666n {vdd} 417.666n 0 1455.33n 0 1456.33n {vdd})
-* The chopper is straight up to the third phase and crossed after it, so the
-* step windows see both states.
-vch_s ch_s 0 pwl(0 {vdd} {half-3n} {vdd} {half-2n} 0 {half} 0 {half+1n} {vdd}
-+ {2*half-3n} {vdd} {2*half-2n} 0 {2*half} 0 {2*half+1n} {vdd} {3*half-3n} {vdd} {3*half-2n} 0)
-vch_x ch_x 0 pulse(0 {vdd} {3*half} 1n 1n {half-4n} {half})
-bch_s_b ch_s_b 0 v={vdd}-v(ch_s)
-bch_x_b ch_x_b 0 v={vdd}-v(ch_x)
-
-* STARTING POINT
-* The summing nodes float until set B closes its loop and cmc has no DC path,
-* so the operating point holds them near their working values. They are
-* released at the start of the transient, long before the measured steps.
-.ic v(sump)=0.6 v(sumn)=0.6 v(ina)=0.6 v(inb)=0.6 v(cmc)=0.83
+* CONVERTER
+xcore vinp vinn refp refn clk conv_o conv_e clr mux cmp_hi cmp_lo vdd 0 adc_core
+ccmphi cmp_hi 0 5f
+ccmplo cmp_lo 0 5f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn
+save xcore.outp xcore.outn xcore.a_dp xcore.a_dn xcore.b_dp xcore.b_dn
 
-* STEPS
-tran 0.1n 1460n 0 0.5n
-let residue = v(outp) - v(outn)
+tran 0.1n 4180n 0 0.5n
+let residue = v(xcore.outp) - v(xcore.outn)
 wrdata residue.txt residue
 
-* SLEW OF THE -0.8 TO +0.8 V STEP
-* from 20% to 80% of the differential step, given per side
-meas tran slew_start when residue=-0.48 rise=1 from=833n to=1035n
-meas tran slew_end when residue=0.48 rise=1 from=833n to=1035n
-let slew = 0.48/(slew_end - slew_start)/1e6
+* STATIC ERROR OF EACH AMPLIFICATION
+* The final residue of each amplifying phase against 2 r - d Vref, with r
+* the input or the previous final residue, d read from the DAC switch lines
+* in mid-phase (lines swing the supply, so 0.8 V is mid-way at every
+* corner), and Vref and vin from the bench's sources. A measure that finds
+* nothing keeps its last value in a loop, so each starts from a value that
+* no run can give.
+let vref = 0.8
+let tper = 416.6667e-9
+let worst = 0
+let step = 0
+foreach start 2 5 8
+  let t13 = 200e-9 + $start * tper
+  if $start = 2
+    let vin = 0.79
+  end
+  if $start = 5
+    let vin = -0.79
+  end
+  if $start = 8
+    let vin = 0.19
+  end
+  let previous = vin
+  foreach phase 0 1 2
+    let t_start = t13 + $phase * tper / 2
+    let t_end = t_start + tper / 2
+    let t_mid = t_start + tper / 4
+    let dp = -100
+    let dn = -100
+    let final = 1e3
+    if $phase = 1
+      meas tran dp find v(xcore.b_dp) at=$&t_mid
+      meas tran dn find v(xcore.b_dn) at=$&t_mid
+    else
+      meas tran dp find v(xcore.a_dp) at=$&t_mid
+      meas tran dn find v(xcore.a_dn) at=$&t_mid
+    end
+    meas tran final find residue at=$&t_end
+    if (dp lt -10) or (dn lt -10) or (final gt 100)
+      echo "static_error_mv = failed"
+      quit 1
+    end
+    let d = (dp gt 0.8) - (dn gt 0.8)
+    let ideal = 2 * previous - d * vref
+    let error = (final - ideal) * 1e3
+    let step = step + 1
+    echo "step $&step: d = $&d, final $&final V, ideal $&ideal V, static error $&error mV"
+    if abs(error) gt worst
+      let worst = abs(error)
+    end
+    let previous = final
+  end
+end
+echo "static_error_mv = $&worst"
+
+* SLEW OF THE FIRST STEP
+* from 20% to 80% of the P13 step of the first input, given per side
+let r13 = 2 * 0.79 - 0.8
+meas tran slew_start when residue=0.2*r13 rise=1 from=1033n to=1240n
+meas tran slew_end when residue=0.8*r13 rise=1 from=1033n to=1240n
+let slew = 0.3 * r13 / (slew_end - slew_start) / 1e6
 echo "slew_vus = $&slew"
 .endc
 .end

@@ -2,11 +2,12 @@ phase_order switch edge order at the ends of P12, P13 and P14
 * Controller levels change exactly on the clock edges, with no bridge delay,
 * which is the race that the level latches must absorb. The switch lines
 * load the real mdac_switches. Every margin must be positive: sampling top
-* plate before anything else opens, the strobe after the sampling top plate
-* and before the comparator input moves, and the held set released before
-* the next one connects.
+* plate before anything else opens, the amplifying set's top plates before
+* its DAC and Cf and before the sampling set's bottom plates, the strobe after
+* both top plates and before the comparator input moves, and every set
+* released before the next connection of its plates.
 .include $ROOT/cells/mdac_switches.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param tper=416.6667n t11=200n
 
 vdd vdd 0 {vdd}
@@ -79,11 +80,20 @@ meas tran a_dz_13 when v(a_dz)=half fall=1 from=end13
 meas tran a_cf_13 when v(a_cf)=half fall=1 from=end13
 meas tran ch_s_13 when v(ch_s)=half fall=1 from=end13
 meas tran ch_x_14 when v(ch_x)=half rise=1 from=end13
+meas tran a_top_13f when v(a_top)=half fall=1 from=end13
+meas tran strobe_13 when v(cmp_clk)=half rise=1 from=end13
+meas tran b_out_13 when v(b_out)=half fall=1 from=end13
+meas tran m_out_13 when v(m_out)=half fall=1 from=end13
+meas tran b_dz_14r when v(b_dz)=half rise=1 from=end13
 
 * end of P14: residue sampled by set A while set B still amplifies
 meas tran a_topv_14 when v(a_topv)=half fall=1 from=end14
 meas tran b_dz_14 when v(b_dz)=half fall=1 from=end14
 meas tran ch_x_14f when v(ch_x)=half fall=1 from=end14
+meas tran b_top_14f when v(b_top)=half fall=1 from=end14
+meas tran strobe_14 when v(cmp_clk)=half rise=1 from=end14
+meas tran a_out_14 when v(a_out)=half fall=1 from=end14
+meas tran a_dz_15r when v(a_dz)=half rise=1 from=end14
 meas tran ph2_fall when v(ph2)=half fall=1 from=end12
 meas tran ph1_rise when v(ph1)=half rise=1 from=end12
 
@@ -92,7 +102,7 @@ meas tran chs_in13 find v(ch_s) at=end12+104n
 meas tran chx_in14 find v(ch_x) at=end13+104n
 meas tran chx_in15 find v(ch_x) at=end14+104n
 
-let margins = vector(10)
+let margins = vector(20)
 let margins[0] = a_vin_12 - a_topv_12
 let margins[1] = m_vin_12 - strobe_12
 let margins[2] = a_top_13 - b_top_12
@@ -103,6 +113,17 @@ let margins[6] = strobe_12 - a_topv_12
 let margins[7] = ch_s_13 - b_topv_13
 let margins[8] = ch_x_14 - ch_s_13
 let margins[9] = ch_x_14f - a_topv_14
+* the amplifying set leaves the summing nodes before anything else moves
+let margins[10] = a_dz_13 - a_top_13f
+let margins[11] = a_cf_13 - a_top_13f
+let margins[12] = b_out_13 - a_top_13f
+let margins[13] = strobe_13 - a_top_13f
+let margins[14] = m_out_13 - strobe_13
+let margins[15] = b_dz_14r - b_out_13
+let margins[16] = b_dz_14 - b_top_14f
+let margins[17] = a_out_14 - b_top_14f
+let margins[18] = strobe_14 - b_top_14f
+let margins[19] = a_dz_15r - a_out_14
 print margins
 let order = 1e9 * vecmin(margins)
 if chs_in13 < half | chx_in14 < half | chx_in15 < half

@@ -13,19 +13,4 @@ xcfbp tb_p fb_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcsbn tb_n sb_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcfbn tb_n fb_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* WIRING ESTIMATE
-* Bottom plates (metal3) see about 8 fF each to the substrate, top plates
-* about 4 fF of routing to their switches.
-cpta ta_p vss 8f
-cpta2 ta_n vss 8f
-cptb tb_p vss 8f
-cptb2 tb_n vss 8f
-cpsap sa_p vss 8f
-cpfap fa_p vss 8f
-cpsan sa_n vss 8f
-cpfan fa_n vss 8f
-cpsbp sb_p vss 8f
-cpfbp fb_p vss 8f
-cpsbn sb_n vss 8f
-cpfbn fb_n vss 8f
 .ends cap_array

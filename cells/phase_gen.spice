@@ -28,12 +28,12 @@ xl2b ph2b ph2 vdd vss phase_gen_inv wn=1 wp=2
 xf2 ph2 ph2d vdd vss phase_gen_chain
 
 * COMPARATOR STROBE
-* High from the fall of an early phase to the rise of the next one, delayed by
-* two slow stages. The strobe must come after the sampling top plate has
-* opened, because the comparators' kickback through the 1 kohm input source
-* would otherwise be sampled with vin, and before the late phase opens the
-* comparator input mux.
-xstrobe ph1e ph2e strobe vdd vss phase_gen_nor2
+* High while both late phases are low, delayed by two slow stages. It comes
+* after the sampling top plate has opened and after the amplifying set has
+* left the summing nodes, so the comparators' kickback reaches neither the
+* sampled residue nor the charge that the next set inherits, and before the
+* input mux opens on phNx.
+xstrobe ph1 ph2 strobe vdd vss phase_gen_nor2
 xstra strobe strobe_a vdd vss phase_gen_slow
 xstrb strobe_a strobe_d vdd vss phase_gen_slow
 xstrc strobe_d strobe_i vdd vss phase_gen_inv wn=0.42 wp=0.84
@@ -67,6 +67,27 @@ xlA lo ph1e e1b la_q la_qb vdd vss phase_gen_latch
 xhB hi ph2e e2b hb_q hb_qb vdd vss phase_gen_latch
 xlB lo ph2e e2b lb_q lb_qb vdd vss phase_gen_latch
 
+* RELEASE DELAYS
+* phNx rises with phN and falls five slow stages after it. The amplifying
+* set's DAC and Cf switches, the sampling set's bottom-plate switches and the
+* comparator input mux open on phNx, after the amplifying set's top plates
+* and the chopper have left the summing nodes on phN. Released together, their
+* kicks reached the summing nodes as these were isolated, and the next set
+* inherited that charge as a static error of 2 to 3 mV.
+xt1a ph1 t1a vdd vss phase_gen_slow
+xt1b t1a t1b vdd vss phase_gen_slow
+xt1c t1b t1c vdd vss phase_gen_slow
+xt1d t1c t1d vdd vss phase_gen_slow
+xt1e t1d t1e vdd vss phase_gen_slow
+xt1x ph1b t1e ph1x vdd vss phase_gen_nand2
+xt1i ph1x ph1x_b vdd vss phase_gen_inv wn=0.42 wp=0.84
+xt2a ph2 t2a vdd vss phase_gen_slow
+xt2b t2a t2b vdd vss phase_gen_slow
+xt2c t2b t2c vdd vss phase_gen_slow
+xt2d t2c t2d vdd vss phase_gen_slow
+xt2e t2d t2e vdd vss phase_gen_slow
+xt2x ph2b t2e ph2x vdd vss phase_gen_nand2
+
 * PHASE AND LEVEL TERMS
 * kN_b is low while its phase and level are both high
 xk1 ph1 lo_q k1_b vdd vss phase_gen_nand2
@@ -78,41 +99,44 @@ xk6 ph2 lc_q k6_b vdd vss phase_gen_nand2
 xk7 ph2e ph2e_b vdd vss phase_gen_inv wn=0.42 wp=0.84
 xk8 ph1e lo_q k8_b vdd vss phase_gen_nand2
 xk9 ph2e lc_q k9_b vdd vss phase_gen_nand2
-xk10 ph2 lm_q k10_b vdd vss phase_gen_nand2
-xk11 ph2 lm_qb k11_b vdd vss phase_gen_nand2
+xk10 ph2x lm_q k10_b vdd vss phase_gen_nand2
+xk11 ph2x lm_qb k11_b vdd vss phase_gen_nand2
+xk1x ph1x lo_q k1x_b vdd vss phase_gen_nand2
+xk3x ph2x le_q k3x_b vdd vss phase_gen_nand2
+xk5x ph2x lc_qb k5x_b vdd vss phase_gen_nand2
 
 * SET A ENABLES
 xga1 k2_b k4_b a_vin_en vdd vss phase_gen_nand2
 xga2 k2_b ph2e_b a_topv_en vdd vss phase_gen_nand2
-xga3 k3_b a_out_en vdd vss phase_gen_inv wn=0.42 wp=0.84
-xga4 k1_b k3_b a_cf_en vdd vss phase_gen_nand2
+xga3 k3x_b a_out_en vdd vss phase_gen_inv wn=0.42 wp=0.84
+xga4 k1x_b k3x_b a_cf_en vdd vss phase_gen_nand2
 xga5 k1_b a_top_en vdd vss phase_gen_inv wn=0.42 wp=0.84
-xga6 ph1 lo_q ha_q a_dp_enb vdd vss phase_gen_nand3
+xga6 ph1x lo_q ha_q a_dp_enb vdd vss phase_gen_nand3
 xga6i a_dp_enb a_dp_en vdd vss phase_gen_inv wn=0.42 wp=0.84
-xga7 ph1 lo_q la_qb a_dn_enb vdd vss phase_gen_nand3
+xga7 ph1x lo_q la_qb a_dn_enb vdd vss phase_gen_nand3
 xga7i a_dn_enb a_dn_en vdd vss phase_gen_inv wn=0.42 wp=0.84
-xga8 k1_b ha_q la_qb a_dz_en vdd vss phase_gen_nor3
+xga8 k1x_b ha_q la_qb a_dz_en vdd vss phase_gen_nor3
 
 * SET B ENABLES
 * In hold, Cs and Cf both return the output to the summing node, so that the
 * held set has a defined common mode and draws nothing from vcm.
 xgb1 k8_b k9_b b_topv_en vdd vss phase_gen_nand2
 xgb2h ph2 le_qb lc_qb hold2_b vdd vss phase_gen_nand3
-xgb2 ph1b hold2_b b_out_en vdd vss phase_gen_nand2
-xgb3 ph1b k5_b b_cf_en vdd vss phase_gen_nand2
+xgb2 ph1x_b hold2_b b_out_en vdd vss phase_gen_nand2
+xgb3 ph1x_b k5x_b b_cf_en vdd vss phase_gen_nand2
 xgb4 k2_b k5_b b_top_en vdd vss phase_gen_nand2
-xgb5 ph2 le_q hb_q b_dp_enb vdd vss phase_gen_nand3
+xgb5 ph2x le_q hb_q b_dp_enb vdd vss phase_gen_nand3
 xgb5i b_dp_enb b_dp_en vdd vss phase_gen_inv wn=0.42 wp=0.84
-xgb6 ph2 le_q lb_qb b_dn_enb vdd vss phase_gen_nand3
+xgb6 ph2x le_q lb_qb b_dn_enb vdd vss phase_gen_nand3
 xgb6i b_dn_enb b_dn_en vdd vss phase_gen_inv wn=0.42 wp=0.84
-xgb7 k3_b hb_q lb_qb b_dz_amp vdd vss phase_gen_nor3
+xgb7 k3x_b hb_q lb_qb b_dz_amp vdd vss phase_gen_nor3
 xgb7i b_dz_amp b_dz_amp_b vdd vss phase_gen_inv wn=0.42 wp=0.84
 xgb8 b_dz_amp_b k6_b b_dz_en vdd vss phase_gen_nand2
 xgb9 k6_b b_cfz_en vdd vss phase_gen_inv wn=0.42 wp=0.84
 
 * COMPARATOR MUX ENABLES
 xgm1 k10_b m_vin_en vdd vss phase_gen_inv wn=0.42 wp=0.84
-xgm2 ph1b k11_b m_out_en vdd vss phase_gen_nand2
+xgm2 ph1x_b k11_b m_out_en vdd vss phase_gen_nand2
 
 * CHOPPER ENABLES
 * The amplifier is straight for the first amplification (P13) and crossed

@@ -29,13 +29,18 @@ xpin2 foldn inn tail tail sky130_fd_pr__pfet_01v8 w=130 l=0.15 ad=37.7 as=37.7 p
 * COMMON-MODE PAIR
 * cmc is compared with vbcm in a pair of its own, whose vbcm side feeds both
 * folding nodes, so the input common mode does not reach the output common
-* mode. All three halves are the same 5 um device, to stay in one model bin.
-* Its 20 uA exceed what the input pair gives each folding node, so that the
-* loop can still pull the outputs down when a high common mode on the
-* summing nodes has cut the input pair off.
-xptailc tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 uA
+* mode. Every half is the same 5 um device, to stay in one model bin, and the
+* cmc side has four of them against the vbcm side's two, so that at balance
+* each folding node still gets 5 uA.
+* With the input pair cut off each folding node needs 20.5 - 10 uA, and the
+* vbcm side can give 15 uA per side. The loop therefore keeps its authority
+* over the whole sink current when a high summing-node common mode has cut
+* the input pair off, and the outputs cannot latch at vdd.
+xptailc tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 30 uA
 xpcma1 vss cmc tailc tailc sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpcma2 vss cmc tailc tailc sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpcma3 vss cmc tailc tailc sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpcma4 vss cmc tailc tailc sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpcmbp foldp vbcm tailc tailc sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpcmbn foldn vbcm tailc tailc sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -69,11 +74,4 @@ xccn outn foldn sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xpvbcm vbcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
 xnvbcm vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* WIRING ESTIMATE
-cwfoldp foldp vss 5f
-cwfoldn foldn vss 5f
-cwfirstp firstp vss 3f
-cwfirstn firstn vss 3f
-cwoutp outp vss 5f
-cwoutn outn vss 5f
 .ends residue_amp
