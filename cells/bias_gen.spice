@@ -2,8 +2,7 @@
 
 * REFERENCE CORE
 * The loop holds the resistor at the gate voltage of xnreference, so the
-* current is Vgs/R. Vgs and the poly resistance both fall with temperature and
-* move the same way at the ss and ff corners, which keeps the current flat.
+* current is Vgs/R.
 xnreference control reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion keeps its gm low
 xngain mirror control vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 305 kohm, 2.5 uA at tt
@@ -25,15 +24,51 @@ xpresistor1 reference mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=
 xpresistor2 reference mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT
-* eight units, 10 uA into the amplifier diode
+* Three units (3.8 uA) from this core and sixteen from the PTAT core (6.3 uA)
+* make 10 uA into the amplifier diode.
 xpout1 ibias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpout2 ibias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpout3 ibias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpout4 ibias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpout5 ibias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpout6 ibias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpout7 ibias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpout8 ibias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PTAT CORE
+* The reference core's Vgs/R rises at ss and cold and falls at ff and hot, and
+* the resistor corner moves it again by about 17%, so that core alone gave
+* +36% at ss, -20 C with low resistance and -26% at ff, 85 C with high
+* resistance. A weak-inversion delta-Vgs over the same poly rises with
+* temperature, and the sum of the two stays within about 20% of typical.
+xnptat ptat_gate ptat_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnptatwide1 ptat_drain ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnptatwide2 ptat_drain ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnptatwide3 ptat_drain ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnptatwide4 ptat_drain ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnptatwide5 ptat_drain ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnptatwide6 ptat_drain ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnptatwide7 ptat_drain ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnptatwide8 ptat_drain ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* about 225 kohm, 0.4 uA at tt
+xrptat ptat_source vss vss sky130_fd_pr__res_high_po_0p35 l=222
+xpptatdiode ptat_drain ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpptatmirror ptat_gate ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The PTAT core has no kick of its own. A trickle from the reference core
+* starts it and keeps it off its zero-current state, so a reference core that
+* never starts still leaves the output near zero.
+xpseed ptat_gate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 90 nA
+xpoutptat1 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoutptat2 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoutptat3 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoutptat4 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoutptat5 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoutptat6 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoutptat7 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoutptat8 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoutptat9 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoutptat10 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoutptat11 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoutptat12 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoutptat13 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoutptat14 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoutptat15 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoutptat16 ibias ptat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * START-UP
 * kick stays high until the resistor carries current, and xnstart lifts the
@@ -67,5 +102,6 @@ cwire_control control vss 3f
 cwire_mirror mirror vss 10f
 cwire_kick kick vss 2f
 cwire_out ibias vss 10f
+cwire_ptat ptat_drain vss 10f
 
 .ends bias_gen

@@ -11,7 +11,12 @@ xchargebottom bottom enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 a
 xchargetop vdd gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BOOST PATH
-xconnect top control gate top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* xconnect is kept weak so that the gate rises over about 0.5 ns. Terminal b
+* can still sit at the other end of the range when the switch closes, and a
+* faster gate put up to 2.3 V between gate and b before b had followed. A
+* gate slower than about 1 ns costs the MDAC a 2 mV charge error in the
+* chopper's swap.
+xconnect top control gate top sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfollow a gate bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CONNECT GATE CONTROL
@@ -20,6 +25,9 @@ xfollow a gate bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xkick control en bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrelease vdd en control vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The rising enable couples control above vdd before xkick conducts. Tying
+* control to the bottom plate holds that overshoot against the plate.
+xccontrol control bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * GATE DISCHARGE
 * The cascode's source is held at vdd while the switch is on, so that no device

@@ -1,9 +1,11 @@
 .subckt chopper sump sumn ina inb outp outn oa ob s s_b x x_b vdd vss
-* Joins the residue amplifier (ina inb oa ob) to the MDAC's summing nodes
-* and outputs, straight while s is high and crossed while x is high. Inputs
-* and outputs cross together, so the loop keeps its sign while the
-* amplifier's offset changes sign against the capacitor sets. The amplifier
-* side keeps its own voltages in both states, so no charge moves at a swap.
+* Inputs and outputs cross together, so the loop keeps its sign while the
+* amplifier's offset changes sign against the capacitor sets. At the swap
+* into P14 the amplifier's own outputs move by r1 + r2 (up to 1.6 V) while
+* the residue moves by r2 - r1, so that phase is the slowest to settle. The
+* charge left on the amplifier's inputs and on the summing nodes passes
+* crossed to the next set. It stays small only because the amplifying set
+* leaves the summing nodes before its plates or the strobe move.
 
 * INPUT SIDE
 * The summing nodes sit at vcmi (0.6 V), so single nfets serve, as on the

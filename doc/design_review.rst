@@ -98,3 +98,43 @@ Second review
      - fixed
      - The amplifying set's connections and the chopper follow the late phase, and only the sampling set's top plate follows the early one.
      - phase_order prints order_margin_ns at every corner: 0.59, 0.85 and 0.48 ns at tt, slow_cold and fast_hot (schematic, make design-benches).
+
+Third review
+------------
+
+A later review read the netlists and the recorded waveforms, re-ran mdac_step at tt and fast_hot, and ran the short benches at the crossings of the specification's ranges. Figures in the last column are schematic unless they say extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - mdac_step's settled residues for d = +1 and -1 missed 2 vin - d Vref by up to 2.2 mV at tt and 5 mV at fast_hot, 1.6 LSB at the input against 0.4 LSB in the budget.
+     - major
+     - Two causes. The bench strobed its comparators on the instant of sampling (F2). In the converter's own sequence a larger error remained at each hand-over between the sets, up to 3.3 mV, because every late-phase switch opened on one edge and the kicks were trapped on the summing nodes for the next set. phase_gen now opens the amplifying set's top plates and the chopper first, then its DAC and Cf, the sampling set's bottom plates and the input mux five slow stages later, and strobes after both top plates (design notes).
+     - mdac_step prints each amplification's static error. The project row static_error holds the worst to 1.25 mV at every corner. phase_order checks the new edge order.
+   * - F2
+     - mdac_step's strobe rose on the instant that set A's sampling top plate opened, so it sampled the comparators' kickback.
+     - minor
+     - mdac_step now drives adc_core, so phase_gen makes every switch edge and the strobe. The 40 typed PWL lines are gone.
+     - mdac_step and phase_order.
+   * - F3
+     - adc_dc.sp and phase_order.sp included the standard-cell SPICE by an absolute kit path.
+     - minor
+     - The decks take it from $PDK_ROOT.
+     - Every run of adc_dc, phase_order and mdac_step.
+   * - F6
+     - With the input pair cut off, the common-mode pair had 20 uA against the 21 uA that both folding nodes need, and amp_loop and cm_loop latched at the supply at ss with low R and C, 1.62 V, -20 C. amp_loop's summing nodes sat at 0.72 to 0.85 V.
+     - major
+     - The pair's tail is 30 uA and its cmc side has four units against two, which leaves 15 uA per side to the loop. amp_loop starts the sampling set's plates at vcm, and its summing nodes settle at 0.62 to 0.63 V. In the converter set B's summing-node common mode in hold is the charge left by the P22 clear.
+     - Rows amp_dc_gain, amp_phase_margin and cm_phase_margin of silk_turn_crossings at that crossing (87.3 dB and 74.6 deg in amp_loop before the drawn core).
+   * - F8
+     - The chopper's swap in P14 was the slowest amplification, and no settling window measured it, on a load lighter than the converter's.
+     - major
+     - mdac_step runs the converter's P12 to P15 three times, with the sampling set on the output as phase_gen connects it, and all nine amplifications of both sets, the three swaps included, are settling windows. The chopper's comment says what moves at the swap.
+     - Row settling at every corner, on the extracted amplifier and capacitor array.

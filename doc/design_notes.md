@@ -32,7 +32,7 @@ The first whole-converter runs railed the output common mode during track, with 
 
 ## Comparator kickback in the input sample
 
-With the strobe on the raw NOR of the early phases, the comparators fired within about 0.3 ns of the sampling top plate's opening. Their kickback through the 1 kohm input source moved vinn by 10 mV while the top-plate switch was still turning off, so set A sampled an input about 2% short (a 33 mV error in r1 on both signs). The residues, sampled from the amplifier's low-impedance output, were not affected. The strobe now passes two slow stages, about 1 ns at tt, so that it follows the sampling edge and still precedes the late phase that opens the comparator input mux. The bench phase_order checks both margins at every corner.
+With the strobe on the raw NOR of the early phases, the comparators fired within about 0.3 ns of the sampling top plate's opening. Their kickback through the 1 kohm input source moved vinn by 10 mV while the top-plate switch was still turning off, so set A sampled an input about 2% short (a 33 mV error in r1 on both signs). The residues, sampled from the amplifier's low-impedance output, were not affected. The strobe then passed two slow stages, about 1 ns at tt, so that it followed the sampling edge and still preceded the late phase that opened the comparator input mux. It now follows the late phases (see the hand-over below), and the mux opens five slow stages after them. The bench phase_order checks these margins at every corner.
 
 ## Bootstrapped switch
 
@@ -49,6 +49,35 @@ With the strobe on the raw NOR of the early phases, the comparators fired within
 - Ten mismatch samples of the amplify connection at tt gave an input-referred converter offset of -48.8 to +31.8 mV (sigma 28.5 mV), far above the plan's 2.2 Vos estimate. The bench mdac_offset, which runs the MDAC on a zero input and weighs each amplification's error by its place in the conversion, gives -23.6 to +36.5 mV at tt with the amplifier always straight (20 samples, sigma 15.2 mV). An estimate from gm and device area puts the largest part in the common-mode pair: each half of its vbcm side is a 5 by 0.15 um device carrying about 5 uA at balance straight into a folding node, so its threshold mismatch appears as a differential current. A chopper now joins the amplifier to the MDAC. It is straight for the first amplification and crosses inputs and outputs for all later ones, so that the later residues take the first one's offset back: 1/2 - 1/4 - 1/8 ... - 1/512 of it reaches the code. The same bench gives a sigma of 0.25 mV at tt, 0.29 mV at slow_cold and 0.28 mV at fast_hot (20 samples each), held by the project row offset. Four mismatch samples of the whole converter at tt (`make dc-mismatch`, 3,290 s of CPU time) give a worst code error of 1 LSB in each. Crossing in set B's phases only would leave a third of the offset, about 5 mV sigma here by the same weights.
 - The chopper costs 3 degrees of phase margin at tt and 6 at slow_cold (83.0 to 79.8 and 82.1 to 76.2 degrees in amp_loop), from its output switches in series with the load.
 - The output common mode lands 10 to 40 mV above vcm over the corners (0.896 to 0.938 V in amp_loop), against the plan's 10 mV. It is the balance of the folding currents that the common-mode pair must absorb, and vbcm does not replicate it.
+
+## Charge handed over at the summing nodes
+
+mdac_step now runs adc_core itself, driven by the controller's levels, through three short conversions (+0.79 V, -0.79 V and +0.19 V in), so that every amplification of both sets, the chopper's swap in P14 and d = -1, 0 and +1 are measured with the sampling set on the output as phase_gen connects it. It prints the static error of each amplification against 2 r - d Vref, r being the input or the previous final residue.
+
+- The first run of this bench at tt gave 0.1 to 0.2 mV in P13 and up to 3.3 mV in P15, in proportion to the decision of the set that amplified in P14 (-3.1, +3.3 and -3.3 mV for d2 = +1, -1 and +1). The amplifying set's top plates, its DAC and Cf switches, the sampling set's bottom-plate switches and the chopper all opened on the same late-phase edge, and the comparators fired about 2 ns before it. The kicks reached the summing nodes and the amplifier's inputs while they were being isolated, and up to 19 mV of differential voltage stayed trapped there. The next set inherited that charge when it connected.
+- Delaying only the amplifying set's DAC and Cf release cured P15 but moved the error to P14 (1.7 to 1.9 mV, in proportion to r1), because the comparators' kickback and the sampling set's bottom-plate release still hit the closed loop at the instant it opened.
+- phase_gen now releases in three steps. The sampling set's top plate opens on the early phase, the amplifying set's top plates and the chopper on the late phase, and the amplifying set's DAC and Cf, the sampling set's bottom plates and the comparator input mux five slow stages later (phNx). The strobe moved from the early phases to the late ones, so the comparators fire after both top plates have opened and before the mux moves. The worst static error is 0.52 mV at tt, 0.35 mV at slow_cold and 1.03 mV at fast_hot (schematic, mdac_step), and the project row static_error holds it to 1.25 mV at every corner. phase_order checks the new order at every corner.
+- The old mdac_step strobed its comparators 6 ns before each phase ended and left set A's residue sampling off, which is where the earlier d = +1 and -1 errors of 1.4 to 3.9 mV and the light load in the swap came from.
+
+## Common-mode pair authority
+
+With the input pair cut off, each folding node needs 20.5 - 10 = 10.5 uA from the common-mode pair, and the pair had 20 uA in all, so at ss with low R and C, 1.62 V and -20 C both outputs latched at the supply (amp_loop and cm_loop, summing nodes at 1.02 V). The tail is now 30 uA and the cmc side has four 5 um units against the vbcm side's two. At balance each folding node still gets 5 uA, but the vbcm side can give 15 uA per side. amp_loop at that crossing gives 87.3 dB and 74.6 deg.
+
+amp_loop's summing nodes sat at 0.72 to 0.85 V in its settled transient, not at vcmi. The Cs plates of the sampling set started undefined and jumped when their switches closed at 20 ns. The deck now starts them at vcm, and the summing nodes settle at 0.62 to 0.63 V over the corners with under 1 mV of drift. An .ic on the summing nodes themselves failed, because the operating point then drove current through the 1 GH holds, and the inductors released it into the floating nodes (62 V).
+
+## Mismatch records
+
+These runs are outside CI, on the schematic with the drawn amplifier and capacitor array extracted where noted.
+
+Comparator offset over 20 fixed-seed mismatch samples (`make comparator-bench`, bench comparator). The offset is found to 0.25 mV for each comparator against its own threshold pair, and no sample made a decision error.
+
+| Corner | hi mean (mV) | hi sigma (mV) | lo mean (mV) | lo sigma (mV) | worst (mV) | decision (ns, mean) |
+|---|---|---|---|---|---|---|
+| tt | -3.00 | 9.12 | -1.48 | 11.27 | -30.25 | 1.73 |
+| slow_cold | -3.62 | 9.38 | -0.75 | 11.49 | -31.75 | 2.23 |
+| fast_hot | -2.17 | 8.72 | -2.42 | 10.95 | -27.75 | 1.46 |
+
+The sigma stays under the plan's 15 mV at every corner, and three sigma (35 mV) is inside the 45 mV share of the redundancy.
 
 ## Benches
 
