@@ -3,7 +3,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 
-.PHONY: all rtl layout demo test pytest signoff lock cputime dc-mismatch crossings tgate-sweep comparator-bench design-benches clean
+.PHONY: all rtl layout demo test pytest signoff lock cputime dc-mismatch crossings schematic-rows tgate-sweep comparator-bench design-benches clean
 
 all: rtl layout
 
@@ -50,8 +50,12 @@ cputime: rtl
 dc-mismatch: rtl layout
 	for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) adc_dc --corner $$corner --samples 4 --out $(BUILD)/dc-mismatch/$$corner; done
 
+# the README's schematic column, with the drawn blocks on their schematics
+schematic-rows: rtl layout
+	signoff sim $(CONFIG) amp_loop cm_loop mdac_step bias_startup bias_loop boot_stress --schematic --out $(BUILD)/schematic
+
 crossings: rtl layout
-	signoff sim sweeps/crossings.toml amp_loop cm_loop mdac_step mdac_offset bias_startup comparator boot_ron phase_order --out $(BUILD)/crossings
+	signoff sim sweeps/crossings.toml amp_loop cm_loop mdac_step mdac_offset bias_startup bias_loop comparator boot_ron boot_stress phase_order --out $(BUILD)/crossings
 
 tgate-sweep:
 	signoff sim $(CONFIG) tgate_ron --corner slow_cold

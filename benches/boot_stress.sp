@@ -1,9 +1,11 @@
 boot_switch device voltages over converter phases at both ends of the signal range
 * Each switch passes one end of the range onto a 0.5 pF plate in alternate
 * phases, and a reference tgate drives that plate to the other end in the
-* phases between, as the MDAC's bottom plates see it. The enables pass kit
-* inverters, as the phase generator's drivers do, with the non-overlap of
-* the phase generator.
+* phases between, as the MDAC's bottom plates see it. Every line is driven
+* as in the converter, by a kit gate into the phase generator's driver,
+* with the non-overlap of the phase generator. Each line carries two
+* switches, as each MDAC line does, and the wire of the capacitor array.
+.include $ROOT/cells/phase_gen.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param half=208.333n gap=2n
 
@@ -12,17 +14,16 @@ vdd vdd 0 {vdd}
 vddbench vddb 0 {vdd}
 
 * PHASES
-* The switch closes in the second phase of each period and the tgate in the first.
-vswitch switch_src 0 pulse(0 {vdd} {half+gap} 1n 1n {half-2*gap} {2*half})
-vplate plate_src 0 pulse(0 {vdd} {gap} 1n 1n {half-2*gap} {2*half})
-xswitchb switch_src 0 0 vddb vddb enb sky130_fd_sc_hd__inv_1
-xswitch enb 0 0 vddb vddb en sky130_fd_sc_hd__inv_2
-xplateb plate_src 0 0 vddb vddb plate_enb sky130_fd_sc_hd__inv_1
-xplate plate_enb 0 0 vddb vddb plate_en sky130_fd_sc_hd__inv_2
+* The switch closes in the second phase of each period and the tgate in the
+* first. Both sources are inverted, since the kit gate inverts once more.
+vswitch switch_src 0 pulse({vdd} 0 {half+gap} 1n 1n {half-2*gap} {2*half})
+vplate plate_src 0 pulse({vdd} 0 {gap} 1n 1n {half-2*gap} {2*half})
+xswitchgate switch_src 0 0 vddb vddb switch_in sky130_fd_sc_hd__inv_1
+xswitchdriver switch_in en enb vddb 0 phase_gen_driver
+xplategate plate_src 0 0 vddb vddb plate_in sky130_fd_sc_hd__inv_1
+xplatedriver plate_in plate_en plate_enb vddb 0 phase_gen_driver
 cwen en 0 5f
-cwenb enb 0 5f
 cwplate plate_en 0 5f
-cwplateb plate_enb 0 5f
 
 * SIGNAL AND REFERENCE LEVELS
 vlow low 0 0.5

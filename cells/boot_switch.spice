@@ -24,20 +24,29 @@ xfollow a gate bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * gate oxide within vdd while the top plate sits at vdd plus the signal.
 xkick control en bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrelease vdd en control vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* xrelease is narrow because its channel couples the rising enable onto
+* control, which then stood 2.02 V over the still grounded gate at 1.98 V.
+xrelease vdd en control vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The rising enable couples control above vdd before xkick conducts. Tying
 * control to the bottom plate holds that overshoot against the plate.
 xccontrol control bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * GATE DISCHARGE
 * The cascode's source is held at vdd while the switch is on, so that no device
-* sees more than the signal across its channel. The cascode is wide and the
-* pull-downs are narrow so that the gate falls before the cascode's source and
-* before the bottom plate, which limits both the cascode's vds and the charge
-* pulled out of terminal a through xfollow at turn-off.
-xbias vdd enb middle vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcascode gate vdd middle vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* sees more than the signal across its channel. The pull-downs are narrow so
+* that the gate falls before the bottom plate, which limits the charge pulled
+* out of terminal a through xfollow at turn-off.
+* The cascode carries the gate and boot capacitor charge at turn-off. At
+* 2.5 um its source fell far below vdd less a threshold while the gate was
+* still at vdd plus the signal, and it saw 2.02 V at slow_cold.
+* xcmiddle holds middle against the rising enb coupled through xbias. xbias is
+* wide so that middle is back at vdd before the gate rises, because a slow
+* middle let the cascode conduct during the boost and pulled the bottom plate
+* below vss.
+xbias vdd enb middle vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcascode gate vdd middle vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdischarge middle enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcmiddle middle vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * WIRING ESTIMATE
 cwa a vss 1f

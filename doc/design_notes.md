@@ -14,7 +14,10 @@ The R_on sweep (`make tgate-sweep`, bench tgate_ron) shows a dead zone at slow_c
 
 - The classic Vgs/R stack with a follower in the loop had no headroom at 1.62 V: the pfet needs 1.13 V at 2.5 uA at slow_cold, which puts the mirror gate below the resistor node. A common-source gain device now drives the pfet mirror diode, and the mirror feeds the resistor.
 - The first loop crossed over near 300 MHz against poles of a few MHz, and the start-up kick re-fired, so the current relaxed between 3 and 30 uA. The reference and gain devices were moved into strong inversion (lower gm), the control node got 4 pF of MIM, and the start-up now lifts the control node instead of pulling the mirror gate. Without the 4 pF the loop still oscillates (2.6 to 94 uA).
-- Pairing transistors and resistors from opposite corners moves the current beyond +-25% (+36% at ss, -20 C with low resistance, -26% at ff, 85 C with high resistance). These pairings are outside the locked corners and are recorded here, not fixed.
+- Pairing transistors and resistors from opposite corners moved the current beyond +-25% (+36% at ss, -20 C with low resistance, -26% at ff, 85 C with high resistance). The reference core's Vgs/R rises at ss and cold, and the high_po sheet corner (-14.8% and +13.8%) with its width corner moves R by about 17% more. Deeper strong inversion makes it worse, because Vgs then tracks the current. A PTAT core, a weak-inversion 1:8 delta-Vgs pair over the same poly, now supplies 63% of the output, and every corner and crossing stays within +-25% (the crossings table below).
+- The PTAT core has no kick of its own. Taken from the shared kick node, it would have held the output near 6 uA with a dead reference core, and the planted start-up fault would no longer fail. It is seeded only by a 90 nA trickle from the reference mirror, so a reference core that never starts still leaves the output near zero.
+- In these models high_po resistance rises by about 5.5% from -20 C to 85 C. The reference core's comment had it falling and was corrected.
+- The loop's phase margin is printed by the command bench bias_loop, which cuts the control wire in a copy of the netlist and injects voltage and current as amp_loop does. The project row bias_loop holds it to 45 degrees.
 
 ## Comparator
 
@@ -39,7 +42,9 @@ With the strobe on the raw NOR of the early phases, the comparators fired within
 - A plain cascode in the gate discharge, gated at vdd, saw 2.05 V at slow_cold because its source only reached vdd minus a body-effected threshold. A pfet on enb now holds that node at vdd while the switch is on.
 - At turn-off the discharge node fell faster than the gate and peaked at 2.07 V. The cascode was widened to 2.5 um and the pull-down narrowed to 0.42 um.
 - At turn-off the bottom plate was pulled to vss while the follower was still on, drawing 52 fC from terminal a. Narrower precharge and release devices bring it to 12 to 30 fC.
-- Edge overshoots still reach 2.004 V at fast_hot and 2.17 V at ss, 1.98 V, -20 C for about 0.1 ns at turn-on, while the bottom plate dips to about -0.25 V. Three sizing changes moved the peak without removing it.
+- Edge overshoots reached 2.004 V at fast_hot and 2.17 V at ss, 1.98 V, -20 C for about 0.1 ns at turn-on, while the bottom plate dipped to about -0.25 V. Three sizing changes moved the peak without removing it.
+- The bench boot_stress now prints the worst gate-source, gate-drain and drain-source voltage over every device of the switch, with terminal a at both ends of the range and the plate driven to the other end between closures. When the plate sat at the other end of the range, the gate was boosted in 0.1 ns, before the 0.5 pF plate could follow, which gave 2.13 V from gate to b at tt and 2.32 V at ss, 1.98 V. A weaker xconnect (w = 1, l = 0.5 um, about 0.5 ns of rise) removes it. A 2 ns gate also worked but cost mdac_step 2 mV of static error in the chopper's swap.
+- The rising enable couples control about 70 mV above vdd before xkick conducts. 8 fF from control to the bottom plate lowers control-to-bottom from 2.04 to 2.004 V at ss, 1.98 V.
 
 ## Residue amplifier
 
@@ -49,6 +54,16 @@ With the strobe on the raw NOR of the early phases, the comparators fired within
 - Ten mismatch samples of the amplify connection at tt gave an input-referred converter offset of -48.8 to +31.8 mV (sigma 28.5 mV), far above the plan's 2.2 Vos estimate. The bench mdac_offset, which runs the MDAC on a zero input and weighs each amplification's error by its place in the conversion, gives -23.6 to +36.5 mV at tt with the amplifier always straight (20 samples, sigma 15.2 mV). An estimate from gm and device area puts the largest part in the common-mode pair: each half of its vbcm side is a 5 by 0.15 um device carrying about 5 uA at balance straight into a folding node, so its threshold mismatch appears as a differential current. A chopper now joins the amplifier to the MDAC. It is straight for the first amplification and crosses inputs and outputs for all later ones, so that the later residues take the first one's offset back: 1/2 - 1/4 - 1/8 ... - 1/512 of it reaches the code. The same bench gives a sigma of 0.25 mV at tt, 0.29 mV at slow_cold and 0.28 mV at fast_hot (20 samples each), held by the project row offset. Four mismatch samples of the whole converter at tt (`make dc-mismatch`, 3,290 s of CPU time) give a worst code error of 1 LSB in each. Crossing in set B's phases only would leave a third of the offset, about 5 mV sigma here by the same weights.
 - The chopper costs 3 degrees of phase margin at tt and 6 at slow_cold (83.0 to 79.8 and 82.1 to 76.2 degrees in amp_loop), from its output switches in series with the load.
 - The output common mode lands 10 to 40 mV above vcm over the corners (0.896 to 0.938 V in amp_loop), against the plan's 10 mV. It is the balance of the folding currents that the common-mode pair must absorb, and vbcm does not replicate it.
+
+## Drawn core
+
+residue_amp and cap_array are drawn by layout/residue_amp_layout.py and layout/cap_array_layout.py, extracted by Magic and matched by netgen through signoff. The schematics lost their estimated wire loads.
+
+- A full metal4 sheet over each capm made Magic extract 22.6 fF from top to bottom plate per unit (270.8 fF of wiring in the array), because it counts metal4 over metal3 where the capm screens it. The sheet also coupled neighbouring top plates of sets A and B by 1.2 fF. The top plate is now reached through a cross of 1.2 um metal4 arms with two rows of via3, which gives 7.4 fF per unit, equal for Cs and Cf, 0.09 fF between top plates and 141.8 fF in all.
+- The same extraction adds 14.7 fF between the plates of each 13 by 13 um Cc, on top of the model's own edge term. With the rest of the coupling from folding node to output, Cc grows by about 5% and the extracted crossover falls from 17.3 to 16.3 MHz at tt (settling from 94 to 101 ns in mdac_step). The margin to 150 ns was kept rather than trimming Cc to the extraction.
+- Splitting the 10 um nfet cascodes into 5 um fingers, so that they could be interdigitated, lowered the extracted DC gain from 83.96 to 83.4 dB, from the narrow-width behaviour of the kit's models. The interdigitation was kept.
+- Via2 landing pads of 0.32 um square under the tap-strip stacks gave 0.06 um of metal2 past the via, and both KLayout (via2.5) and Magic (via2.4a) want 0.085 um in one direction. The pads are 0.37 by 0.32 um.
+- Each fold of a poly resistor adds about 0.6 kohm of contact resistance, under 2% of either cascode-bias resistor, which puts vbpc about 11 mV lower than in the schematic.
 
 ## Charge handed over at the summing nodes
 
@@ -78,6 +93,23 @@ Comparator offset over 20 fixed-seed mismatch samples (`make comparator-bench`, 
 | fast_hot | -2.17 | 8.72 | -2.42 | 10.95 | -27.75 | 1.46 |
 
 The sigma stays under the plan's 15 mV at every corner, and three sigma (35 mV) is inside the 45 mV share of the redundancy.
+
+The whole converter with the drawn amplifier and capacitor array extracted converts the eight DC inputs with four fixed-seed mismatch samples at slow_cold and fast_hot (`make dc-mismatch`, bench adc_dc, 3,727 and 3,772 s of user CPU time for the nominal run and four samples). The table gives the worst code error and every input that missed its ideal code.
+
+| Corner | Run | Worst (LSB) | Inputs off their ideal code (V: LSB) |
+|---|---|---|---|
+| slow_cold | nominal | 1 | -0.7812: -1 |
+| slow_cold | sample 1 | 1 | -0.7812: -1, +0.52: -1 |
+| slow_cold | sample 2 | 1 | -0.7812: -1, -0.0195: +1 |
+| slow_cold | sample 3 | 1 | -0.7812: -1 |
+| slow_cold | sample 4 | 1 | -0.7812: -1, -0.5: -1, +0.52: -1 |
+| fast_hot | nominal | 1 | -0.7812: -1 |
+| fast_hot | sample 1 | 1 | +0.52: -1 |
+| fast_hot | sample 2 | 1 | -0.2617: +1, +0.1289: +1, -0.0195: +1 |
+| fast_hot | sample 3 | 2 | -0.7812: -2 |
+| fast_hot | sample 4 | 3 | -0.7812: -3, +0.7734: -1, -0.5: -1, +0.52: -1, +0.3359: -1 |
+
+Sample 4 at fast_hot misses the specification's 2 LSB at -0.7812 V, the first conversion of the run, and the nominal runs already lose 1 LSB there at both corners. The cause is not found yet. The case stands open in signoff/pending.
 
 ## Benches
 
