@@ -45,6 +45,19 @@ With the strobe on the raw NOR of the early phases, the comparators fired within
 - Edge overshoots reached 2.004 V at fast_hot and 2.17 V at ss, 1.98 V, -20 C for about 0.1 ns at turn-on, while the bottom plate dipped to about -0.25 V. Three sizing changes moved the peak without removing it.
 - The bench boot_stress now prints the worst gate-source, gate-drain and drain-source voltage over every device of the switch, with terminal a at both ends of the range and the plate driven to the other end between closures. When the plate sat at the other end of the range, the gate was boosted in 0.1 ns, before the 0.5 pF plate could follow, which gave 2.13 V from gate to b at tt and 2.32 V at ss, 1.98 V. A weaker xconnect (w = 1, l = 0.5 um, about 0.5 ns of rise) removes it. A 2 ns gate also worked but cost mdac_step 2 mV of static error in the chopper's swap.
 - The rising enable couples control about 70 mV above vdd before xkick conducts. 8 fF from control to the bottom plate lowers control-to-bottom from 2.04 to 2.004 V at ss, 1.98 V.
+- A low-threshold cascode in the gate discharge removed its turn-off stress, but the specification allows nfet_01v8 and pfet_01v8 only, and it went back. At 2.5 um, xdischarge pulled middle to 0.64 V while the gate was still at 2.69 V, which put 2.02 V across the cascode at slow_cold, because the cascode must discharge the gate together with the boot capacitor while xconnect is still on. A 5 um cascode fixes it. A weaker xdischarge (l = 0.5 um) made the 1.98 V corners worse.
+- The rising en, coupled through xrelease's channel, lifted control above vdd while the gate was still at 0 (2.02 V at ss, 1.98 V). xrelease is now 0.42 um wide.
+- The rising enb, coupled through xbias, lifted middle to 2.02 to 2.03 V at 1.98 V. 8 fF of MIM from middle to vss holds it, and a 1 um xbias recharges middle in time for the next boost. Without the wider xbias the cascode conducted during the boost and pulled the bottom plate 0.1 V below vss.
+- boot_stress now drives its enables through phase_gen_driver with two switches on each line, as the converter does. The final cell gives 1.864, 1.956 and 2.002 V at tt, slow_cold and fast_hot and 2.011 V at ss, 1.98 V, -20 C, from 1.944, 2.023, 2.014 and 2.050 V with the cell as found. Nine variants were run; the table below keeps the ones that moved the figure. The rest at fast_hot and at 1.98 V is set by the enable lines, not by the switch. phase_gen_driver overshoots its own rails through the feedthrough of each inverter, so enb reaches 1.999 V at fast_hot and 2.010 V at ss, 1.98 V, and en dips to -12 and -30 mV, and every switch needs a pull-down on enb with its source at vss and a pull-up on en at vdd. The only peak left inside the switch (middle to vss on xdischarge at turn-off) is 0.2 to 3 mV above that floor. The row boot_stress stays open at fast_hot and at that crossing, with these figures, until the driver is changed.
+
+| Change against the cell as found | tt | slow_cold | fast_hot | ss, 1.98 V, -20 C |
+|---|---|---|---|---|
+| none, enables from the converter's driver | 1.944 | 2.023 | 2.014 | 2.050 |
+| xdischarge l = 0.5 um | 1.953 | 2.016 | 2.055 | 2.085 |
+| xcascode w = 5 um | 1.853 | 1.967 | 2.007 | 2.023 |
+| and xrelease w = 0.42 um | 1.864 | 1.966 | 2.007 | 2.019 |
+| and 8 fF from middle to vss | 1.858 | 1.927 | 1.999 | 2.081 |
+| and xbias w = 1 um (the cell now) | 1.864 | 1.956 | 2.002 | 2.011 |
 
 ## Residue amplifier
 
@@ -79,6 +92,33 @@ mdac_step now runs adc_core itself, driven by the controller's levels, through t
 With the input pair cut off, each folding node needs 20.5 - 10 = 10.5 uA from the common-mode pair, and the pair had 20 uA in all, so at ss with low R and C, 1.62 V and -20 C both outputs latched at the supply (amp_loop and cm_loop, summing nodes at 1.02 V). The tail is now 30 uA and the cmc side has four 5 um units against the vbcm side's two. At balance each folding node still gets 5 uA, but the vbcm side can give 15 uA per side. amp_loop at that crossing gives 87.3 dB and 74.6 deg.
 
 amp_loop's summing nodes sat at 0.72 to 0.85 V in its settled transient, not at vcmi. The Cs plates of the sampling set started undefined and jumped when their switches closed at 20 ns. The deck now starts them at vcm, and the summing nodes settle at 0.62 to 0.63 V over the corners with under 1 mV of drift. An .ic on the summing nodes themselves failed, because the operating point then drove current through the 1 GH holds, and the inductors released it into the floating nodes (62 V).
+
+## Crossings
+
+Each block's shortest bench ran once at the crossings of the specification's ranges (`make crossings`, configuration sweeps/crossings.toml, 3,062 s of user CPU time), with the amplifier and the capacitor array extracted and the rest on its schematic. High and low R and C pair the kit's resistor and capacitor corners with the transistor corner.
+
+| Figure | ss, 1.98 V, -20 C | ff, 1.62 V, 85 C | ss, low R and C, 1.62 V, -20 C | ff, high R and C, 1.98 V, 85 C |
+|---|---|---|---|---|
+| dc_gain (dB), amp_loop | 86.73 | 77.95 | 86.9 | 78.55 |
+| phase_margin (deg), amp_loop | 80.59 | 78.2 | 75.87 | 81.93 |
+| crossover (MHz), amp_loop | 15.84 | 17.74 | 23.98 | 11.43 |
+| cm phase margin (deg), cm_loop | 81.37 | 79.8 | 76.57 | 83.23 |
+| settling (ns), mdac_step | 110.5 | 85.72 | 72.58 | 134.1 |
+| static error (mV), mdac_step | 0.7429 | 0.3486 | 0.5017 | 0.7053 |
+| slew (V/us), mdac_step | 7.243 | 10.93 | 11.93 | 6.746 |
+| offset, nominal (mV), mdac_offset | 0.2249 | 0.1767 | 0.1943 | 0.2909 |
+| bias current (uA), bias_startup | 8.948 | 11.86 | 11.97 | 8.838 |
+| start-up (us), bias_startup | 1.677 | 1.479 | 2.067 | 1.397 |
+| bias loop margin (deg), bias_loop | 68.12 | 72.21 | 67.88 | 72.76 |
+| comparator decision (ns), comparator | 1.824 | 1.633 | 2.211 | 1.441 |
+| comparator errors, comparator | 0 | 0 | 0 | 0 |
+| bootstrapped R_on (ohm), boot_ron | 286.8 | 424.5 | 439 | 304.6 |
+| injection (mV), boot_ron | -6.025 | -6.693 | -6.055 | -6.483 |
+| switch stress (V), boot_stress | 2.01 | 1.728 | 1.907 | 1.999 |
+| edge order margin (ns), phase_order | 0.507 | 0.68 | 0.83 | 0.478 |
+| non-overlap (ns), phase_order | 3.439 | 4.702 | 5.703 | 3.275 |
+
+Before the mends of this round, amp_loop and cm_loop latched with both outputs at the supply at ss with low R and C (the common-mode pair), the bias current was 13.66 and 7.44 uA at the two passives-against-transistors crossings, and mdac_step settled in 147.6 ns at ff with high R and C. Those three cases are rows of signoff/silk_turn_crossings.toml now, with the bias current held to +-25% of typical at both. The bootstrapped switch stays above 1.98 V at the two 1.98 V crossings (2.010 and 1.999 V), on the driver floor described under the bootstrapped switch, and stands open.
 
 ## Mismatch records
 
