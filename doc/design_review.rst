@@ -24,7 +24,7 @@ Plan review
      - Settling was budgeted at typical and 60 deg; a beta-multiplier bias and high MIM caps at slow_cold gave about 225 ns.
      - major
      - The amplifier was sized at slow_cold, and bias_gen is a Vgs/R reference whose current moves -3% and +5% over the corners.
-     - Rows settling and phase_margin at every corner; bias_startup prints ibias_ua (9.73, 10.04 and 10.55 uA at slow_cold, tt and fast_hot).
+     - Rows settling and phase_margin at every corner; bias_startup prints ibias_ua (8.80, 10.12 and 12.04 uA at slow_cold, tt and fast_hot since the PTAT share of F7).
    * - R3
      - Set B held 2 r9 through track, so the outputs clipped and r1 started from a rail, which is crosstalk between channels.
      - major
@@ -90,14 +90,14 @@ Second review
      - The project row offset (mdac_offset, 20 mismatch samples at every corner, at most 0.78 mV, half an LSB). ``make dc-mismatch`` converts the eight DC inputs with four mismatch samples at tt, outside CI: 1 LSB worst code error in each (schematic). phase_order checks the chopper's states and edges.
    * - C4
      - Phase margin and settling could pass on the schematic while the drawn amplifier misses them.
-     - not built yet
-     - The drawn core must run amp_loop and mdac_step on its extracted netlist at every corner with all three limits binding.
-     - Listed in signoff/pending with the layout.
+     - fixed
+     - residue_amp and cap_array are drawn, and silk_turn.toml gives them layout keys, so amp_loop, cm_loop and mdac_step run on their Magic extraction at every corner with dc_gain, phase_margin and settling binding there. silk_turn_core, of kind analog, holds the locked dc_gain row on the drawn core alone.
+     - signoff run on silk_turn (extracted: 78.9 dB, 79.2 deg and 120.0 ns at the worst corners) and on silk_turn_core (79.6 dB at fast_hot, DRC, LVS and PEX).
    * - C5
      - The amplifying set's DAC and Cf switches could open before the sampling set's top plate.
      - fixed
      - The amplifying set's connections and the chopper follow the late phase, and only the sampling set's top plate follows the early one.
-     - phase_order prints order_margin_ns at every corner: 0.59, 0.85 and 0.48 ns at tt, slow_cold and fast_hot (schematic, make design-benches).
+     - phase_order prints order_margin_ns at every corner: 0.59, 0.83 and 0.48 ns at tt, slow_cold and fast_hot with the release order of the third review (schematic, make design-benches).
 
 Third review
 ------------
@@ -128,11 +128,26 @@ A later review read the netlists and the recorded waveforms, re-ran mdac_step at
      - minor
      - The decks take it from $PDK_ROOT.
      - Every run of adc_dc, phase_order and mdac_step.
+   * - F4
+     - bias_gen is a feedback loop that oscillated without its 4 pF, and only a start-up transient showed it.
+     - major
+     - The command bench bias_loop cuts the control wire in a copy of the netlist and combines voltage and current injection, as amp_loop does.
+     - Project row bias_loop, at least 45 deg at every corner: 70.2, 68.4 and 72.0 deg at tt, slow_cold and fast_hot, 67.9 to 72.8 deg at the crossings. pytest checks the cut and the combination on a known two-pole loop.
+   * - F5
+     - Bootstrapped gates rose to 2.004 V at fast_hot and 2.17 V at ss, 1.98 V, -20 C, and no bench reported device stress.
+     - major
+     - boot_stress prints the worst gate-source, gate-drain and drain-source voltage over the switch's devices with the converter's drivers. A slower xconnect, a narrower xrelease, a wider xbias and cascode, and small MIMs on control and middle brought tt and slow_cold to 1.864 and 1.956 V. At 1.98 V supply the enable lines themselves overshoot to 1.999 to 2.010 V through the driver's feedthrough, so fast_hot stays at 2.002 V and ss, 1.98 V, -20 C at 2.011 V, after nine recorded variants (design notes).
+     - Project row boot_stress at every corner and at the two 1.98 V crossings, open in signoff/pending with those figures.
    * - F6
      - With the input pair cut off, the common-mode pair had 20 uA against the 21 uA that both folding nodes need, and amp_loop and cm_loop latched at the supply at ss with low R and C, 1.62 V, -20 C. amp_loop's summing nodes sat at 0.72 to 0.85 V.
      - major
      - The pair's tail is 30 uA and its cmc side has four units against two, which leaves 15 uA per side to the loop. amp_loop starts the sampling set's plates at vcm, and its summing nodes settle at 0.62 to 0.63 V. In the converter set B's summing-node common mode in hold is the charge left by the P22 clear.
      - Rows amp_dc_gain, amp_phase_margin and cm_phase_margin of silk_turn_crossings at that crossing (87.3 dB and 74.6 deg in amp_loop before the drawn core).
+   * - F7
+     - The bias current moved +36% and -26% at the passives-against-transistors crossings, and mdac_step settled in 147.6 ns at ff with high R and C.
+     - major
+     - A PTAT core over the same poly supplies 63% of the output, seeded from the reference core so that the start-up fault still fails.
+     - Rows bias_current_low, bias_current_high and settling of silk_turn_crossings: 8.84 and 11.97 uA at the two crossings, and 134.1 ns at ff with high R and C (extracted core).
    * - F8
      - The chopper's swap in P14 was the slowest amplification, and no settling window measured it, on a load lighter than the converter's.
      - major

@@ -24,8 +24,14 @@ module adc_ctrl (
     if (!rst_n) cycle <= 4'd0;
     else        cycle <= cycle_next;
 
+  logic primed;   // a whole conversion has run since reset
+
   // EVEN-PHASE LEVELS
   // Set on the rising edge, half a cycle ahead of the even phase they gate.
+  // Set B also clears in P2, P4 and P6 after reset, because it comes out of
+  // power-up holding whatever its plates started with, and the first residue
+  // would inherit that charge through the summing nodes. One clear leaves
+  // part of it, since it dumps the charge onto vcmi and vcm.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       conv_e <= 1'b0;
@@ -33,7 +39,7 @@ module adc_ctrl (
       mux    <= 1'b0;
     end else begin
       conv_e <= cycle_next >= 4'd7 && cycle_next <= 4'd10;
-      clr    <= cycle_next == 4'd11;
+      clr    <= cycle_next == 4'd11 || !primed && cycle_next <= 4'd3;
       mux    <= cycle_next == 4'd6;
     end
 
@@ -90,8 +96,6 @@ module adc_ctrl (
 
   // OUTPUT
   // The code and its valid pulse are loaded on the edge that reads d10.
-  logic primed;   // a whole conversion has run since reset
-
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       code   <= 10'd0;

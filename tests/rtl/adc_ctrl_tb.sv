@@ -82,7 +82,7 @@ module adc_ctrl_tb;
   always @(negedge clk) if (rst_n) begin
     // now in phase 2 * cycle; check the levels that gate it
     if (mux !== (cycle == 6)) begin failures++; $display("FAIL: mux in cycle %0d", cycle); end
-    if (clr !== (cycle == 11)) begin failures++; $display("FAIL: clr in cycle %0d", cycle); end
+    if (clr !== (cycle == 11 || conversion < 0 && cycle >= 1 && cycle <= 3)) begin failures++; $display("FAIL: clr in cycle %0d", cycle); end
     if (conv_e !== (cycle >= 7 && cycle <= 10)) begin
       failures++; $display("FAIL: conv_e in cycle %0d", cycle);
     end

@@ -18,21 +18,32 @@ The chopper joins the amplifier's inputs and outputs to the MDAC straight for th
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with junction areas and estimated wire loads), from the benches named in the last column as `signoff run signoff/silk_turn.toml` runs them in CI (spec/values.csv of that run). Nothing is extracted or modelled yet. The row offset is the project's own and samples mismatch, 20 fixed seeds at each corner; the other rows are nominal.
+The schematic columns come from `make schematic-rows`, which runs the benches with every block on its hand-written schematic (junction areas, and estimated wire loads except in residue_amp and cap_array, whose estimates the extraction replaced). The extracted columns come from `signoff run signoff/silk_turn.toml` as CI runs it (spec/values.csv of that run), with residue_amp and cap_array simulated from their Magic extraction and every other block on its schematic. The row offset samples mismatch, 20 fixed seeds at each corner, and was run only in the extracted form; the other rows are nominal.
 
-| Row | Limit | tt | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| dc_gain (dB) | >= 70 | 83.9 | 86.2 | 80.1 | amp_loop |
-| phase_margin (deg) | >= 60 | 79.8 | 76.2 | 79.9 | amp_loop |
-| cm_phase_margin (deg) | >= 45 | 83.6 | 79.1 | 84.3 | cm_loop |
-| settling (ns) | <= 150 | 89.6 | 95.2 | 81.8 | mdac_step |
-| bias_startup (us) | <= 10 | 0.72 | 1.07 | 0.43 | bias_startup |
-| offset (mV, worst of 20 samples) | <= 0.78 | 0.50 | 0.67 | 0.46 | mdac_offset |
-| dc_codes_typical (LSB) | <= 2 | 1 | | | adc_dc |
-| dc_codes (LSB) | <= 2 | 1 | 0 | 1 | adc_dc |
-| power (uW) | <= 800 | 462 | | | adc_dc |
+| Row | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|---|---|---|
+| dc_gain (dB) | >= 70 | 83.9 | 86.3 | 79.5 | 83.4 | 85.8 | 78.9 | amp_loop |
+| phase_margin (deg) | >= 60 | 80.1 | 80.0 | 79.5 | 79.8 | 79.7 | 79.2 | amp_loop |
+| cm_phase_margin (deg) | >= 45 | 82.1 | 81.0 | 83.0 | 80.3 | 79.6 | 81.2 | cm_loop |
+| settling (ns) | <= 150 | 93.4 | 112.3 | 75.5 | 100.0 | 120.0 | 80.9 | mdac_step |
+| static_error (mV) | <= 1.25 | 0.45 | 0.35 | 0.91 | 0.50 | 0.34 | 0.83 | mdac_step |
+| bias_startup (us) | <= 10 | 1.61 | 2.43 | 1.15 | 1.61 | 2.43 | 1.15 | bias_startup |
+| bias_loop (deg) | >= 45 | 70.2 | 68.4 | 72.0 | 70.2 | 68.4 | 72.0 | bias_loop |
+| boot_stress (V) | <= 1.98 | 1.864 | 1.956 | **2.002** | 1.864 | 1.956 | **2.002** | boot_stress |
+| offset (mV, worst of 20 samples) | <= 0.78 | | | | 0.59 | 0.69 | 0.58 | mdac_offset |
+| dc_codes_typical (LSB) | <= 2 | | | | 0 | | | adc_dc |
+| dc_codes (LSB) | <= 2 | | | | 0 | 1 | 0 | adc_dc |
+| power (uW) | <= 800 | | | | 498 | | | adc_dc |
 
-Loop crossover at beta = 0.45 is 16.6 to 17.7 MHz and the bias current is 9.73, 10.04 and 10.55 uA at slow_cold, tt and fast_hot (amp_loop and bias_startup). Without the chopper's crossing, mdac_offset gives a converter offset sigma of 15.2 mV at tt; with it, 0.25 mV (design notes). Four mismatch samples of the whole converter at tt give 1 LSB worst code error each (`make dc-mismatch`). The design benches (`make design-benches`) give 319 ohm for the top-plate nfets, 534 ohm for the reference tgates and 414 ohm for the bootstrapped switches at slow_cold, and a positive edge order at every corner. One adc_dc run at tt took 612 s of user CPU time (the command of `make cputime`). The noise, SNDR, DNL and model-match rows need the behavioural model, which is not built yet. Every open item is listed in signoff/pending, which CI prints.
+bias_startup, bias_loop and boot_stress hold no drawn block, so both columns are the same circuit. boot_stress misses its limit at fast_hot, where the phase generator's drivers overshoot their own rail (design notes); it stands open in signoff/pending. adc_dc was run only with the drawn core extracted, and its figures are from the runs after the controller's clears after reset (`signoff sim signoff/silk_turn.toml adc_dc` at tt, and the nominal runs of `make dc-mismatch`).
+
+The drawn core alone, in `signoff run signoff/silk_turn_core.toml` (kind analog, bench core_loop: the extracted amplifier in feedback through the extracted array), passes DRC, LVS and PEX and gives 83.4, 86.0 and 79.6 dB of DC gain at tt, slow_cold and fast_hot, with 83.5, 83.7 and 83.1 degrees at 17.7, 18.0 and 17.1 MHz on that lighter load. The layouts measure 5,278 um2 (residue_amp, 703 fF of extracted wiring) and 9,625 um2 (cap_array, 142 fF), from that run's figures.
+
+| residue_amp | cap_array |
+|---|---|
+| ![residue_amp layout](doc/residue_amp_layout.png) | ![cap_array layout](doc/cap_array_layout.png) |
+
+In the extracted run the loop crosses over at 16.5, 14.6 and 18.8 MHz at tt, slow_cold and fast_hot (amp_loop), the residue slews at 8.8, 7.1 and 11.2 V/us per side (mdac_step), and the bias current is 10.12, 8.80 and 12.04 uA (bias_startup). At the crossings of the specification's ranges (`signoff run signoff/silk_turn_crossings.toml`, extracted core) the amplifier keeps 86.9 dB and 75.9 degrees at ss with low R and C, the residue settles in 134.1 ns at ff with high R and C, and the bias current stays within 8.84 to 11.97 uA. The whole sweep, the comparator's offset over 20 samples and four mismatch samples of the converter at slow_cold and fast_hot are recorded in the design notes. Every one of those samples converts the eight inputs within 1 LSB. The noise, SNDR, DNL and model-match rows need the behavioural model, which is not built yet. Every open item is listed in signoff/pending, which CI prints.
 
 ## Getting started
 
@@ -40,22 +51,22 @@ Two commands set up and check everything on a machine with the kit under PDK_ROO
 
 ```
 make demo    # converts the eight DC inputs at typical and prints the codes
-make test    # runs the pytest suite and `signoff run signoff/silk_turn.toml`
+make test    # runs the pytest suite and `signoff run` on every configuration in signoff/
 ```
 
-The project needs `signoff`, the sign-off tool installed on this machine. Only SIGNOFF PASS on its last line means signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI (`.ci/run`) installs what it uses, runs `make test`, prints signoff/pending and its own wall time. The other tools are ngspice with XSPICE d_cosim, Icarus Verilog, Python 3 with pytest, and the sky130A PDK.
+The project needs `signoff`, the sign-off tool installed on this machine. Only SIGNOFF PASS on its last line means signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI (`.ci/run`) installs what it uses, runs `make test`, prints signoff/pending and its own wall time. The other tools are ngspice with XSPICE d_cosim, Icarus Verilog, Magic, netgen and KLayout with its Python module (for the layout scripts), Python 3 with pytest, and the sky130A PDK.
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
-| residue_amp | cells/residue_amp.spice | PMOS-input folded-cascode first stage, class-A second stage, Cc into the folding nodes, common-mode pair against vbcm |
+| residue_amp | cells/residue_amp.spice, layout/residue_amp_layout.py | PMOS-input folded-cascode first stage, class-A second stage, Cc into the folding nodes, common-mode pair against vbcm; drawn |
 | cmfb | cells/cmfb.spice | switched-capacitor CMFB with two refresh sets |
-| bias_gen | cells/bias_gen.spice | Vgs/R reference with start-up, 10 uA to the amplifier, ladder taps vcmi 0.6 V, thr_lo 0.8 V, vcm 0.9 V, thr_hi 1.0 V |
+| bias_gen | cells/bias_gen.spice | Vgs/R reference with start-up plus a PTAT core seeded from it, 10 uA to the amplifier, ladder taps vcmi 0.6 V, thr_lo 0.8 V, vcm 0.9 V, thr_hi 1.0 V |
 | comparator | cells/comparator.spice | StrongARM with two input pairs and an SR latch |
 | tgate | cells/tgate.spice | transmission gate, pfet well on vdd |
 | boot_switch | cells/boot_switch.spice | bootstrapped nfet switch for nodes near mid-rail |
-| cap_array | cells/cap_array.spice | Cs = Cf = 0.5 pF MIM units, sets A and B, both sides |
+| cap_array | cells/cap_array.spice, layout/cap_array_layout.py | Cs = Cf = 0.5 pF MIM units, sets A and B, both sides, common-centroid in a ring of dummies; drawn |
 | phase_gen | cells/phase_gen.spice | non-overlapping phases, level and decision latches, switch drivers, comparator strobe |
 | chopper | cells/chopper.spice | nfets on the summing nodes and bootstrapped switches on the outputs, straight or crossed between amplifier and MDAC |
 | mdac_switches | cells/mdac_switches.spice | every MDAC switch and the comparator input mux (a level above tgate and boot_switch) |
@@ -78,8 +89,11 @@ adc_ctrl outputs code[9:0] with a valid pulse in P23 of each conversion. The cod
 ## Layout of the repository
 
 - cells/: one block a file, hand-written SPICE
+- layout/: one klayout.db script per drawn block (GDS into build/layout), and render_png.py, which made the layout pictures in doc/
+- signoff/: silk_turn (the whole converter, kind models), silk_turn_core (the drawn core, kind analog) and silk_turn_crossings (the mended crossing cases), with the locked limits and signoff/pending
+- sweeps/: the crossings sweep behind `make crossings`, outside CI
 - benches/: ngspice decks run by signoff, with the amplify connection that amp_loop and cm_loop share in two .inc files; benches/adc_ctrl_cosim.sv wraps adc_ctrl into one input and one output vector for d_cosim
 - rtl/: controller
-- silk_turn/: measurement code (settling time, code error)
+- silk_turn/: measurement code (settling time, code error) and the bias loop's command bench
 - tests/: pytest suite, test inputs in tests/cases/, the planted faults in tests/faults/
 - doc/design_review.rst and doc/design_notes.md: review table and design failures

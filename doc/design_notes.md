@@ -93,6 +93,13 @@ With the input pair cut off, each folding node needs 20.5 - 10 = 10.5 uA from th
 
 amp_loop's summing nodes sat at 0.72 to 0.85 V in its settled transient, not at vcmi. The Cs plates of the sampling set started undefined and jumped when their switches closed at 20 ns. The deck now starts them at vcm, and the summing nodes settle at 0.62 to 0.63 V over the corners with under 1 mV of drift. An .ic on the summing nodes themselves failed, because the operating point then drove current through the 1 GH holds, and the inductors released it into the floating nodes (62 V).
 
+## First conversion after reset
+
+Four mismatch samples at fast_hot lost up to 3 LSB at -0.7812 V, the first input of adc_dc, and the nominal runs lost 1 LSB there at slow_cold and fast_hot. Probe runs of adc_dc with the residues printed at the end of every amplification put the whole error in P13 of the first conversion after reset. Set B was first cleared at P22 of that conversion, so through reset and P1 to P12 it held the charge of the operating point (about 1.5 V across each capacitor, top plates near 0 V). The hold loop drove the summing nodes down to where the switch junctions clamp them (-0.07 V at the end of P12 against 0.62 V in a settled conversion, with 657 mV of output differential against 17 mV), and the first residue inherited that charge. Its error then no longer matched the later ones, so the chopper could not take it back, and half of the 7.5 mV shortfall reached the input (-3.8 mV in sample 4). The same input converted again later in the run, or after three clears, was within 0.4 mV.
+
+- adc_ctrl now also raises clr in P2, P4 and P6 after reset. A single clear was not enough, because it dumped set B's charge onto vcmi and vcm (0.40 and 1.14 V, recovering in about 100 ns) and left 0.45 V across set B.
+- A longer reset alone helped only partly (r1's error from -11.9 to -9.5 mV against -7.4 mV settled, in 24 more cycles), since junction leakage never brings the summing nodes back to 0.6 V.
+
 ## Crossings
 
 Each block's shortest bench ran once at the crossings of the specification's ranges (`make crossings`, configuration sweeps/crossings.toml, 3,062 s of user CPU time), with the amplifier and the capacitor array extracted and the rest on its schematic. High and low R and C pair the kit's resistor and capacitor corners with the transistor corner.
@@ -134,22 +141,22 @@ Comparator offset over 20 fixed-seed mismatch samples (`make comparator-bench`, 
 
 The sigma stays under the plan's 15 mV at every corner, and three sigma (35 mV) is inside the 45 mV share of the redundancy.
 
-The whole converter with the drawn amplifier and capacitor array extracted converts the eight DC inputs with four fixed-seed mismatch samples at slow_cold and fast_hot (`make dc-mismatch`, bench adc_dc, 3,727 and 3,772 s of user CPU time for the nominal run and four samples). The table gives the worst code error and every input that missed its ideal code.
+The whole converter with the drawn amplifier and capacitor array extracted converts the eight DC inputs with four fixed-seed mismatch samples at slow_cold and fast_hot (`make dc-mismatch`, bench adc_dc). Before the clears after reset (first conversion, above), sample 4 at fast_hot lost 3 LSB and sample 3 lost 2 LSB at -0.7812 V, and every nominal run lost 1 LSB there. With them, the table gives the worst code error and every input that missed its ideal code.
 
-| Corner | Run | Worst (LSB) | Inputs off their ideal code (V: LSB) |
-|---|---|---|---|
-| slow_cold | nominal | 1 | -0.7812: -1 |
-| slow_cold | sample 1 | 1 | -0.7812: -1, +0.52: -1 |
-| slow_cold | sample 2 | 1 | -0.7812: -1, -0.0195: +1 |
-| slow_cold | sample 3 | 1 | -0.7812: -1 |
-| slow_cold | sample 4 | 1 | -0.7812: -1, -0.5: -1, +0.52: -1 |
-| fast_hot | nominal | 1 | -0.7812: -1 |
-| fast_hot | sample 1 | 1 | +0.52: -1 |
-| fast_hot | sample 2 | 1 | -0.2617: +1, +0.1289: +1, -0.0195: +1 |
-| fast_hot | sample 3 | 2 | -0.7812: -2 |
-| fast_hot | sample 4 | 3 | -0.7812: -3, +0.7734: -1, -0.5: -1, +0.52: -1, +0.3359: -1 |
+| Corner | Run | Worst (LSB) | Inputs off their ideal code (V: LSB) | Power (uW) |
+|---|---|---|---|---|
+| slow_cold | nominal | 1 | +0.52: -1, -0.0195: +1 | 370 |
+| slow_cold | sample 1 | 0 | | 366 |
+| slow_cold | sample 2 | 0 | | 373 |
+| slow_cold | sample 3 | 0 | | 352 |
+| slow_cold | sample 4 | 1 | +0.52: -1, +0.3359: -1 | 402 |
+| fast_hot | nominal | 0 | | 688 |
+| fast_hot | sample 1 | 1 | +0.52: -1 | 684 |
+| fast_hot | sample 2 | 1 | -0.0195: +1 | 690 |
+| fast_hot | sample 3 | 0 | | 660 |
+| fast_hot | sample 4 | 0 | | 732 |
 
-Sample 4 at fast_hot misses the specification's 2 LSB at -0.7812 V, the first conversion of the run, and the nominal runs already lose 1 LSB there at both corners. The cause is not found yet. The case stands open in signoff/pending.
+Every run is within the specification's 2 LSB. The nominal run at tt gives 0 LSB and 498 uW (`signoff sim signoff/silk_turn.toml adc_dc --corner tt`).
 
 ## Benches
 
