@@ -48,7 +48,7 @@ cputime: rtl
 	/usr/bin/time -f "adc_dc at tt: user %U s, elapsed %e s" signoff sim $(CONFIG) adc_dc --corner tt --out $(BUILD)/cputime
 
 dc-mismatch: rtl layout
-	for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) adc_dc --corner $$corner --samples 4 --out $(BUILD)/dc-mismatch/$$corner; done
+	status=0; for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) adc_dc --corner $$corner --samples 4 --out $(BUILD)/dc-mismatch/$$corner || status=1; done; exit $$status
 
 # the README's schematic column, with the drawn blocks on their schematics
 schematic-rows: rtl layout
@@ -62,7 +62,7 @@ tgate-sweep:
 	signoff sim $(CONFIG) tgate_ron --corner tt
 
 comparator-bench:
-	for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) comparator --corner $$corner --samples 20 --out $(BUILD)/comparator/$$corner; done
+	status=0; for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) comparator --corner $$corner --samples 20 --out $(BUILD)/comparator/$$corner || status=1; done; exit $$status
 
 design-benches:
 	signoff sim $(CONFIG) tgate_ron boot_ron phase_order comparator --out $(BUILD)/design
