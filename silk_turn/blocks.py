@@ -1,0 +1,206 @@
+"""Block simulations that give the model its parameters, at one corner and sample."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .metrics import MetricsError, integrated_noise, time_constant
+from .model import VREF, Parameters
+from .spice_output import SpiceOutputError, read_figures, read_noise
+from .waveform import WaveformError, crossings, read_table, value_at
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+SWITCHES = ROOT / "cells" / "mdac_switches.spice"
+
+HALF = 208.333e-9
+AMPLIFY_START = 12 * HALF       # t0 of the mdac deck
+SAMPLE_BEFORE_END = 7e-9        # the sampling top plate opens 6 ns before the phase ends
+INPUT_DECISIONS = (0, -1, -1, 0)
+NOISE_BAND = (1e3, 10e9)
+SETTLED_FRACTION = 0.1          # the exponential fit starts once a step is 90% done
+
+
+class SimulationError(RuntimeError):
+    """A block simulation that failed or left no usable result."""
+
+
+def write_deck(folder, name, header, netlist, switches=False):
+    """The deck benches/model/NAME.sp with the corner's models and cells in front."""
+    title, body = (DECKS / f"{name}.sp").read_text().split("\n", 1)
+    lines = [title, f".include {header}", f".include {netlist}"]
+    if switches:
+        lines.append(f".include {SWITCHES}")
+    body = body.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", pdk_root())
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n" + body)
+    return deck
+
+
+def pdk_root():
+    return os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+def run_deck(deck):
+    """Run one deck in its own folder, one thread, and return its log."""
+    log = deck.with_suffix(".log")
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
+    return log
+
+
+def check_log(log, names, marker):
+    """The figures of a log that must be free of errors and reach its marker."""
+    try:
+        return read_figures(log, names, final=marker)
+    except (SpiceOutputError, OSError) as error:
+        raise SimulationError(f"{log.name}: {error}") from None
+
+
+# CAPACITOR ARRAY
+def capacitors(folder, header, netlist):
+    deck = write_deck(folder, "caps", header, netlist)
+    names = [f"{kind}_{group}_{side}_pf" for group in "ab" for side in "pn" for kind in ("cs", "cf")]
+    values = check_log(run_deck(deck), names, "caps done")
+    if any(value <= 0 for value in values.values()):
+        raise SimulationError(f"caps: a unit came out non-positive: {values}")
+    gain_in, gain_ref, sampling = {}, {}, {}
+    for group in "ab":
+        sides = [(values[f"cs_{group}_{side}_pf"], values[f"cf_{group}_{side}_pf"]) for side in "pn"]
+        gain_in[group] = float(np.mean([(cs + cf) / cf for cs, cf in sides]))
+        gain_ref[group] = float(np.mean([cs / cf for cs, cf in sides]))
+        sampling[group] = float(np.mean([cs + cf for cs, cf in sides]))
+    return {"gain_in": gain_in, "gain_ref": gain_ref, "sampling_pf": sampling, "units": values}
+
+
+# AMPLIFY CONNECTION: GAIN AND NOISE
+def amplify(folder, header, netlist):
+    deck = write_deck(folder, "amplify", header, netlist, switches=True)
+    log = run_deck(deck)
+    values = check_log(log, ["loop_gain_db", "dc_gain_db", "output_noise_uv"], "amplify done")
+    try:
+        frequency, density = read_noise(Path(folder) / "noise.txt")
+        noise = integrated_noise(frequency, density, *NOISE_BAND)
+    except (SpiceOutputError, WaveformError, MetricsError) as error:
+        raise SimulationError(f"amplify: {error}") from None
+    return {
+        "loop_gain": 10 ** (values["loop_gain_db"] / 20),
+        "loop_gain_db": values["loop_gain_db"],
+        "dc_gain_db": values["dc_gain_db"],
+        "amplifier_noise": noise,
+        "ngspice_noise_uv": values["output_noise_uv"],
+    }
+
+
+# AMPLIFY CONNECTION: STATIC ERROR AND SETTLING
+def mdac(folder, header, netlist, loop_gain):
+    """Four amplifications of -0.3 V with d = 0, -1, -1 and 0.
+
+    The static error of each is its end value against (2 r - d Vref) times
+    the closed-loop factor. The deck's own capacitors draw their own mismatch,
+    so their ratio error at these residues stays in the static error.
+    """
+    deck = write_deck(folder, "mdac", header, netlist, switches=True)
+    log = run_deck(deck)
+    check_log(log, ["input_v"], "mdac done")
+    try:
+        table = read_table(Path(folder) / "mdac.txt")
+    except WaveformError as error:
+        raise SimulationError(f"mdac: {error}") from None
+    time = np.array(table["time"])
+    residue = np.array(table["residue"])
+    closed_loop = loop_gain / (1 + loop_gain)
+
+    def at(instant):
+        return value_at(table["time"], table["residue"], instant)
+
+    previous = value_at(table["time"], table["vin"], AMPLIFY_START - 6e-9)
+    errors, remaining, taus, ends = {}, {}, {}, []
+    classes = ("first", "swap", "a_crossed", "b_crossed")
+    for step, (name, decision) in enumerate(zip(classes, INPUT_DECISIONS), start=1):
+        begin = AMPLIFY_START + (step - 1) * HALF
+        sample = begin + HALF - SAMPLE_BEFORE_END
+        end = at(sample)
+        errors[name] = end - (2 * previous - decision * VREF) * closed_loop
+        ends.append(end)
+
+        start = at(begin + 1e-9)
+        step_size = end - start
+        if step <= 3:
+            # settling of the first, the swap and a later amplification
+            window = (time >= begin + 1e-9) & (time <= sample)
+            inside = np.abs(residue[window] - end) < SETTLED_FRACTION * abs(step_size)
+            if abs(step_size) < 0.05 or not inside.any():
+                raise SimulationError(f"mdac: amplification {step} made no usable step ({step_size:.3g} V)")
+            settled_from = time[window][np.argmax(inside)]
+            try:
+                fit = time_constant(time, residue, settled_from, sample)
+            except MetricsError as error:
+                raise SimulationError(f"mdac: amplification {step}: {error}") from None
+            label = {1: "first", 2: "swap", 3: "later"}[step]
+            taus[label] = fit["tau"]
+            remaining[label] = SETTLED_FRACTION * float(np.exp(-(sample - settled_from) / fit["tau"]))
+        previous = end
+    return {"static_error": errors, "remaining": remaining, "tau": taus, "residues": ends}
+
+
+# COMPARATORS
+def comparators(folder, header, netlist):
+    deck = write_deck(folder, "comparators", header, netlist)
+    log = run_deck(deck)
+    ladder = check_log(log, ["ladder_v"], "comparators done")["ladder_v"]
+    try:
+        table = read_table(Path(folder) / "comparators.txt")
+    except WaveformError as error:
+        raise SimulationError(f"comparators: {error}") from None
+    found = {"ladder_v": ladder}
+    time = np.array(table["time"])
+    halfway = time[-1] / 2
+    for name, part in (("lo", time < halfway), ("hi", time >= halfway)):
+        columns = [list(np.array(table[column])[part]) for column in ("time", "clk", "vin_d", f"{name}_out")]
+        trip, band = trip_point(*columns)
+        found[f"trip_{name}"] = trip
+        found[f"band_{name}"] = band
+    return found
+
+
+def trip_point(time, clock, differential, output):
+    """Middle of the band between the last strobe that decided low and the
+    first that decided high. Kickback through the shared ladder lets a few
+    decisions inside the band go either way, so the band's width is returned too."""
+    swing = max(clock)
+    strobes = crossings(time, clock, swing / 2, rising=True)
+    if len(strobes) < 8:
+        raise SimulationError(f"comparators: {len(strobes)} strobes")
+    inputs, decisions = [], []
+    for instant, following in zip(strobes, strobes[1:] + [time[-1] + 1e-9]):
+        read = min(following - 1e-9, time[-1])
+        inputs.append(value_at(time, differential, instant))
+        decisions.append(value_at(time, output, read) > swing / 2)
+    if decisions[0] or not decisions[-1]:
+        raise SimulationError("comparators: the ramp does not take a comparator from low to high")
+    first_high = decisions.index(True)
+    last_low = len(decisions) - 1 - decisions[::-1].index(False)
+    low, high = sorted((inputs[first_high], inputs[last_low]))
+    return (low + high) / 2, high - low
+
+
+def parameters(folder, header, netlist, temperature):
+    """Every block simulation of the model, in one run folder."""
+    folder = Path(folder)
+    caps = capacitors(folder, header, netlist)
+    gain = amplify(folder, header, netlist)
+    steps = mdac(folder, header, netlist, gain["loop_gain"])
+    trips = comparators(folder, header, netlist)
+    model = Parameters(
+        gain_in=caps["gain_in"], gain_ref=caps["gain_ref"], sampling_pf=caps["sampling_pf"],
+        loop_gain=gain["loop_gain"], static_error=steps["static_error"], remaining=steps["remaining"],
+        trip_hi=trips["trip_hi"], trip_lo=trips["trip_lo"], amplifier_noise=gain["amplifier_noise"],
+        temperature=temperature)
+    return model, {"caps": caps, "amplify": gain, "mdac": steps, "comparators": trips}
