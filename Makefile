@@ -3,7 +3,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 
-.PHONY: all rtl layout demo test pytest signoff lock cputime dc-mismatch crossings schematic-rows tgate-sweep comparator-bench design-benches clean
+.PHONY: all rtl layout demo test pytest signoff lock datasheet logic-flow gate-dc cputime dc-mismatch crossings schematic-rows tgate-sweep comparator-bench power-split design-benches clean
 
 all: rtl layout
 
@@ -43,7 +43,28 @@ signoff: rtl layout
 lock:
 	signoff lock
 
+# DATASHEET PLOTS
+# from the tables of the last `signoff run signoff/silk_turn.toml` (make signoff)
+datasheet: layout
+	$(PYTHON) -m silk_turn.datasheet_plots --spec $(BUILD)/signoff/silk_turn/spec --out doc
+	for cell in residue_amp cap_array; do $(LAYOUT_PYTHON) layout/render_png.py $(BUILD)/layout/$$cell.gds $$cell doc/$${cell}_layout.png || exit 1; done
+
 # RUNS OUTSIDE CI
+# CONTROLLER ON SKY130_FD_SC_HD
+FLOW_NETLIST := $(BUILD)/logic_flow/orfs/results/sky130hd/adc_ctrl/base/6_final.v
+
+logic-flow:
+	$(PYTHON) -m silk_turn.logic_flow --out $(BUILD)/logic_flow
+
+$(FLOW_NETLIST): rtl/adc_ctrl.sv flow/adc_ctrl/config.mk flow/adc_ctrl/constraint.sdc
+	$(PYTHON) -m silk_turn.logic_flow --out $(BUILD)/logic_flow
+
+# adc_dc at tt with the routed netlist in d_cosim in place of the RTL
+gate-dc: layout $(FLOW_NETLIST)
+	$(PYTHON) -m silk_turn.gate_dc --netlist $(FLOW_NETLIST) --out $(BUILD)/gate_dc
+	signoff sim $(BUILD)/gate_dc/gate.toml adc_dc --corner tt --out $(BUILD)/gate_dc/sim
+	grep '^input' $(BUILD)/gate_dc/sim/spec/adc_dc/tt/post.log
+
 cputime: rtl
 	/usr/bin/time -f "adc_dc at tt: user %U s, elapsed %e s" signoff sim $(CONFIG) adc_dc --corner tt --out $(BUILD)/cputime
 
@@ -63,6 +84,10 @@ tgate-sweep:
 
 comparator-bench:
 	status=0; for corner in tt slow_cold fast_hot; do signoff sim $(CONFIG) comparator --corner $$corner --samples 20 --out $(BUILD)/comparator/$$corner || status=1; done; exit $$status
+
+# the datasheet's power by block, typical corner
+power-split: rtl layout
+	signoff sim $(CONFIG) power_split --corner tt --out $(BUILD)/power_split
 
 design-benches:
 	signoff sim $(CONFIG) tgate_ron boot_ron phase_order comparator --out $(BUILD)/design

@@ -126,6 +126,9 @@ let ti = ireturn/(1 - ireturn)
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop_db loop_phase
 let gain_db = db(({$voltage_run}.v(oa) - {$voltage_run}.v(ob))/({$voltage_run}.v(fwdp) - {$voltage_run}.v(fwdn)))
 let fc = -1
 let phase_c = 0

@@ -1,6 +1,8 @@
 """The model bench: block simulations at one corner and sample, then the model's figures."""
 
 import argparse
+import dataclasses
+import json
 import os
 import resource
 import sys
@@ -92,6 +94,9 @@ def main(argv=None):
             print(f"{name} = failed")
         print(f"error: {error}", file=sys.stderr)
         return 1
+    # the datasheet's plots redraw the spectrum and the linearity from this
+    record = {"parameters": dataclasses.asdict(parameters), "seed": seed}
+    (folder / "parameters.json").write_text(json.dumps(record, indent=1) + "\n")
     for name, value in parameter_lines(parameters, details).items():
         print(f"{name} = {value:.6g}")
     for name, value in found.items():

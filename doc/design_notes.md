@@ -170,3 +170,34 @@ Every run is within the specification's 2 LSB. The nominal run at tt gives 0 LSB
 ## CPU time of the converter run
 
 The first adc_dc run took 7.2 CPU minutes per 8 conversions at tt, after KLU, a 5 ns step limit and a phase generator cut from 444 to about 350 transistors (13.6 ms a time point with the sparse solver, 8.9 ms with KLU). The bootstrapped switches and the wider amplifier raised it to 903 s of user CPU time (`make cputime`, 4,749 time points in the first 3 us), over the plan's 10 minutes. The three corners run in parallel in CI, where signoff run took 1,005 s of wall time. The budget is listed as open in signoff/pending.
+
+## Error model
+
+The model (silk_turn/model.py) converts with the parameters that the model bench takes from four block simulations at the same corner and mismatch sample (silk_turn/blocks.py, decks in benches/model/).
+
+| Parameter | Deck | How it is read |
+|---|---|---|
+| (Cs + Cf)/Cf, Cs/Cf and Cs + Cf of each set | caps | one AC point at 1 MHz, Cs bottom plates driven in phase and Cf in quadrature, top plates at 0.6 V through zero-volt sources |
+| loop gain at 1 kHz, amplifier DC gain | amplify | amp_loop's fixture and its voltage injection |
+| amplifier output noise | amplify | .noise of v(outp, outn) with the sparse solver, integrated from 1 kHz to 10 GHz |
+| static error of the first, the swap, and set A's and set B's later amplifications | mdac | mdac_offset's sequence with -0.3 V in and d = 0, -1, -1, 0, each end value against (2 r - d Vref) times the closed-loop factor |
+| time constant and the step left at the sampling instant | mdac | a fit of the exponential from 90% of each step to the sampling instant, first, swap and later |
+| comparator trip points, with the ladder | comparators | one input ramped 96 mV around each threshold, 1 mV a strobe, through the mux's 1 kohm |
+
+- The first comparator deck ramped the two comparators' inputs apart, so both were near their trip points at once. Each one's kickback into the shared ladder taps then flipped the other's decisions over a band of 25 mV. With one input, as in the converter, one comparator decides firmly while the other is near its threshold, and the trip point is the middle of the band that remains (`band_hi`, `band_lo` in the log).
+- The two decks of the amplify connection ran 27 and 29 s with a 1 ns and 0.5 ns step limit, which put the bench over its 60 CPU seconds. At 2 ns the settled static errors moved by 0.03 mV and the time constants by 0.5%, and the bench takes 41 to 47 s (`cpu_s` in the log).
+- The mdac deck draws its own capacitor mismatch, so its capacitors' ratio error at -0.6 and -0.4 V stays in the static errors of that sample, about 0.2 mV one sigma. The static error is taken at the d of that run. The reference error at other d is held by mdac_step's row static_error.
+- ngspice numbers its plots by analysis, so the spectrum of a .noise run is not always in noise1. The amplify deck reads the integrated plot and then the one before it.
+
+## Amplifier noise
+
+The first run of the model bench gave 552 uV of input-referred noise at tt with the core extracted, against the specification's 250 uV. The amplify connection puts out 940 uV rms at tt, 136 nV/sqrt(Hz) flat to 20 MHz. Its contributions at 10 MHz (ngspice's per-device noise, written with `write` in ASCII) are the folding sinks (59 nV/sqrt(Hz) each at the output), the first-stage pfet loads (24 nV), the common-mode pair's vbcm devices (21 nV) and the nfet cascodes. The input pair carries 6.5 uA a side in weak inversion against 20.5 uA in each sink, so every current source in the first stage counts against a small gm. The error budget had assumed 90 uV in the first cycle.
+
+| Variant (schematic, tt, model bench) | Amplifier output noise (uV rms) | Input-referred (uV rms) | SNDR (dB) |
+|---|---|---|---|
+| as drawn | 944 | 555 | 57.6 |
+| sinks and loads at L = 4 um, same W/L | amplifier off its operating point (loop gain -20.6 dB), because the sinks no longer mirror the 1 um reference | failed | failed |
+| input pair current and Cc three times (tail 39 uA, sinks 33.5 um, Cc 22.5 um square) | 543 | 330 | 59.6 |
+| input pair current and Cc six times (tail 78 uA, sinks 53 um, Cc 32 um square) | 475 | 293 | 59.9 |
+
+Runs: `signoff sim` of the model bench on schematic copies in a scratch folder, at tt with no mismatch. Scaling the pair and Cc together keeps the crossover and the slew, and the noise falls as one over the square root of the scale at first, but at six times the sinks (22 nV) and the cascodes, which see Cc on the folding nodes, still hold it at 293 uV. None of the variants was drawn. Meeting 250 uV at fast_hot needs a new first stage: sinks fed from a reference at their own long length, so that they carry the current with less gm, and a larger input pair current and Cc. The row noise stays open in signoff/pending with these figures. SNDR meets its 55 dB with the drawn amplifier, because quantization and noise together still leave 2.4 dB.
