@@ -3,7 +3,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 
-.PHONY: all rtl layout demo test pytest signoff lock datasheet logic-flow gate-dc cputime dc-mismatch crossings schematic-rows tgate-sweep comparator-bench power-split design-benches clean
+.PHONY: all rtl layout demo test pytest signoff lock datasheet area logic-flow gate-dc cputime dc-mismatch crossings schematic-rows tgate-sweep comparator-bench power-split design-benches clean
 
 all: rtl layout
 
@@ -42,6 +42,11 @@ signoff: rtl layout
 
 lock:
 	signoff lock
+
+# AREA
+# device area of every block, and the estimate for the blocks not yet drawn
+area:
+	$(PYTHON) -m silk_turn.area
 
 # DATASHEET PLOTS
 # from the tables of the last `signoff run signoff/silk_turn.toml` (make signoff)

@@ -153,3 +153,22 @@ A later review read the netlists and the recorded waveforms, re-ran mdac_step at
      - major
      - mdac_step runs the converter's P12 to P15 three times, with the sampling set on the output as phase_gen connects it, and all nine amplifications of both sets, the three swaps included, are settling windows. The chopper's comment says what moves at the swap.
      - Row settling at every corner, on the extracted amplifier and capacitor array.
+
+Third review in the model
+-------------------------
+
+Two findings of the third review are also carried by the error model, whose parameters come from the model bench's own block simulations at each corner and mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - ID
+     - In the model
+     - Covered by
+   * - F1
+     - The static residue error of each amplification is a parameter of its own, in four classes: the first (straight), the chopper's swap, and set A's and set B's later ones. Each is the end value of an amplification against 2 r - d Vref, less the finite-gain part.
+     - The model bench's mdac deck, printed as static_first_mv, static_swap_mv, static_a_crossed_mv and static_b_crossed_mv. pytest checks that a first-residue error of 3.125 mV moves the code by one LSB.
+   * - F8
+     - The swap amplification starts from the amplifier's own output turned over (-r1), so its step is r1 + r2, and it has its own time constant and remaining fraction.
+     - The mdac deck's three exponential fits (tau_first_ns, tau_swap_ns, tau_later_ns), and the fault tests/faults/chopper_switch_length.patch, which slows the first amplification to 55 ns and must fail the row sndr.

@@ -16,10 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 SWITCHES = ROOT / "cells" / "mdac_switches.spice"
 
-HALF = 208.333e-9
-AMPLIFY_START = 12 * HALF       # t0 of the mdac deck
-SAMPLE_BEFORE_END = 7e-9        # the sampling top plate opens 6 ns before the phase ends
-INPUT_DECISIONS = (0, -1, -1, 0)
+PERIOD = 416.6667e-9
+HALF = PERIOD / 2
+AMPLIFY_START = 50e-9 + 2 * PERIOD  # P13 of the mdac deck
+SAMPLE_BEFORE_END = 1e-9
 NOISE_BAND = (1e3, 10e9)
 SETTLED_FRACTION = 0.1          # the exponential fit starts once a step is 90% done
 
@@ -100,15 +100,17 @@ def amplify(folder, header, netlist):
 
 # AMPLIFY CONNECTION: STATIC ERROR AND SETTLING
 def mdac(folder, header, netlist, loop_gain):
-    """Four amplifications of -0.3 V with d = 0, -1, -1 and 0.
+    """P13 to P15 of one conversion of +0.7 V, with phase_gen making the edges.
 
-    The static error of each is its end value against (2 r - d Vref) times
-    the closed-loop factor. The deck's own capacitors draw their own mismatch,
-    so their ratio error at these residues stays in the static error.
+    The static error of each amplification is its end value against
+    (2 r - d Vref) times the closed-loop factor, with d read from the DAC
+    lines in mid-phase. The deck's own capacitors draw their own mismatch, so
+    their ratio error at these residues stays in the static error. Set B's
+    later amplifications take the swap's static error, and every later one
+    the third amplification's time constant.
     """
     deck = write_deck(folder, "mdac", header, netlist, switches=True)
-    log = run_deck(deck)
-    check_log(log, ["input_v"], "mdac done")
+    check_log(run_deck(deck), ["input_v"], "mdac done")
     try:
         table = read_table(Path(folder) / "mdac.txt")
     except WaveformError as error:
@@ -116,38 +118,44 @@ def mdac(folder, header, netlist, loop_gain):
     time = np.array(table["time"])
     residue = np.array(table["residue"])
     closed_loop = loop_gain / (1 + loop_gain)
+    swing = max(table["a_dp"] + table["b_dp"] + table["a_dn"] + table["b_dn"])
 
-    def at(instant):
-        return value_at(table["time"], table["residue"], instant)
+    def at(column, instant):
+        return value_at(table["time"], table[column], instant)
 
-    previous = value_at(table["time"], table["vin"], AMPLIFY_START - 6e-9)
-    errors, remaining, taus, ends = {}, {}, {}, []
-    classes = ("first", "swap", "a_crossed", "b_crossed")
-    for step, (name, decision) in enumerate(zip(classes, INPUT_DECISIONS), start=1):
+    previous = at("vin", AMPLIFY_START - 1e-9)
+    errors, remaining, taus, ends, decisions = {}, {}, {}, [], []
+    classes = ("first", "swap", "a_crossed")
+    for step, name in enumerate(classes, start=1):
         begin = AMPLIFY_START + (step - 1) * HALF
         sample = begin + HALF - SAMPLE_BEFORE_END
-        end = at(sample)
+        lines = "a" if step % 2 else "b"
+        middle = begin + HALF / 2
+        decision = int(at(f"{lines}_dp", middle) > swing / 2) - int(at(f"{lines}_dn", middle) > swing / 2)
+        end = at("residue", sample)
         errors[name] = end - (2 * previous - decision * VREF) * closed_loop
         ends.append(end)
+        decisions.append(decision)
 
-        start = at(begin + 1e-9)
+        # the swap turns the amplifier's own output over, so its step is the largest
+        start = at("residue", begin + 1e-9)
         step_size = end - start
-        if step <= 3:
-            # settling of the first, the swap and a later amplification
-            window = (time >= begin + 1e-9) & (time <= sample)
-            inside = np.abs(residue[window] - end) < SETTLED_FRACTION * abs(step_size)
-            if abs(step_size) < 0.05 or not inside.any():
-                raise SimulationError(f"mdac: amplification {step} made no usable step ({step_size:.3g} V)")
-            settled_from = time[window][np.argmax(inside)]
-            try:
-                fit = time_constant(time, residue, settled_from, sample)
-            except MetricsError as error:
-                raise SimulationError(f"mdac: amplification {step}: {error}") from None
-            label = {1: "first", 2: "swap", 3: "later"}[step]
-            taus[label] = fit["tau"]
-            remaining[label] = SETTLED_FRACTION * float(np.exp(-(sample - settled_from) / fit["tau"]))
+        window = (time >= begin + 1e-9) & (time <= sample)
+        inside = np.abs(residue[window] - end) < SETTLED_FRACTION * abs(step_size)
+        if abs(step_size) < 0.05 or not inside.any():
+            raise SimulationError(f"mdac: amplification {step} made no usable step ({step_size:.3g} V)")
+        settled_from = time[window][np.argmax(inside)]
+        try:
+            fit = time_constant(time, residue, settled_from, sample)
+        except MetricsError as error:
+            raise SimulationError(f"mdac: amplification {step}: {error}") from None
+        label = {1: "first", 2: "swap", 3: "later"}[step]
+        taus[label] = fit["tau"]
+        remaining[label] = SETTLED_FRACTION * float(np.exp(-(sample - settled_from) / fit["tau"]))
         previous = end
-    return {"static_error": errors, "remaining": remaining, "tau": taus, "residues": ends}
+    errors["b_crossed"] = errors["swap"]
+    return {"static_error": errors, "remaining": remaining, "tau": taus, "residues": ends,
+            "decisions": decisions}
 
 
 # COMPARATORS

@@ -35,7 +35,7 @@ alter vholdsn dc = $&sum_offset
 
 * SETTLE WITH THE CLOCK RUNNING
 * ends in ph1, the phase that the clock sources hold for the operating point
-tran 1n 1.31u 0 2n
+tran 1n 1.31u 0 5n
 meas tran outp_tr find v(outp) at=1.3u
 meas tran outn_tr find v(outn) at=1.3u
 meas tran sump_tr find v(sump) at=1.3u

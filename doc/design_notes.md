@@ -180,13 +180,14 @@ The model (silk_turn/model.py) converts with the parameters that the model bench
 | (Cs + Cf)/Cf, Cs/Cf and Cs + Cf of each set | caps | one AC point at 1 MHz, Cs bottom plates driven in phase and Cf in quadrature, top plates at 0.6 V through zero-volt sources |
 | loop gain at 1 kHz, amplifier DC gain | amplify | amp_loop's fixture and its voltage injection |
 | amplifier output noise | amplify | .noise of v(outp, outn) with the sparse solver, integrated from 1 kHz to 10 GHz |
-| static error of the first, the swap, and set A's and set B's later amplifications | mdac | mdac_offset's sequence with -0.3 V in and d = 0, -1, -1, 0, each end value against (2 r - d Vref) times the closed-loop factor |
+| static error of the first amplification, the swap and set A's later ones (set B's later ones take the swap's) | mdac | adc_core with phase_gen, one conversion of +0.7 V from set B's clear to P15 (d = +1, +1, +1), each end value against (2 r - d Vref) times the closed-loop factor, d read from the DAC lines |
 | time constant and the step left at the sampling instant | mdac | a fit of the exponential from 90% of each step to the sampling instant, first, swap and later |
 | comparator trip points, with the ladder | comparators | one input ramped 96 mV around each threshold, 1 mV a strobe, through the mux's 1 kohm |
 
 - The first comparator deck ramped the two comparators' inputs apart, so both were near their trip points at once. Each one's kickback into the shared ladder taps then flipped the other's decisions over a band of 25 mV. With one input, as in the converter, one comparator decides firmly while the other is near its threshold, and the trip point is the middle of the band that remains (`band_hi`, `band_lo` in the log).
-- The two decks of the amplify connection ran 27 and 29 s with a 1 ns and 0.5 ns step limit, which put the bench over its 60 CPU seconds. At 2 ns the settled static errors moved by 0.03 mV and the time constants by 0.5%, and the bench takes 41 to 47 s (`cpu_s` in the log).
-- The mdac deck draws its own capacitor mismatch, so its capacitors' ratio error at -0.6 and -0.4 V stays in the static errors of that sample, about 0.2 mV one sigma. The static error is taken at the d of that run. The reference error at other d is held by mdac_step's row static_error.
+- The first mdac deck ran mdac_offset's sequence, whose switch lines are typed in and all open 3 ns before the phase ends. Its first static error came out at +0.94 mV at tt, and the model gave 1 LSB more than the transistors on three of adc_dc's eight inputs (model_match at tt). The hand-over kicks that set the static error depend on phase_gen's release order (third review, F1), so the deck now runs adc_core itself with typed controller levels. The first static error is then -0.12 mV, and the model's codes equal the transistors' on all eight inputs at tt.
+- With phase_gen in the mdac deck, the bench takes about 86 CPU seconds at tt on a loaded machine, against the plan's 60 (`cpu_s` in the log): about 57 s for the mdac deck, 22 s for the amplify deck and 8 s for the comparators. Their step limits are already 5 ns, as in adc_dc, where the static errors moved by 0.03 mV and the time constants by 2% against 2 ns. The budget is listed in signoff/pending with cpu_time.
+- The mdac deck draws its own capacitor mismatch, so its capacitors' ratio error at 0.6 and 0.4 V stays in the static errors of that sample, about 0.2 mV one sigma. The static error is taken at the d of that run. The reference error at other d is held by mdac_step's row static_error.
 - ngspice numbers its plots by analysis, so the spectrum of a .noise run is not always in noise1. The amplify deck reads the integrated plot and then the one before it.
 
 ## Amplifier noise
