@@ -32,6 +32,7 @@ demo: rtl
 test: pytest signoff
 
 pytest:
+	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each to its own verdict
@@ -51,6 +52,7 @@ area:
 # DATASHEET PLOTS
 # from the tables of the last `signoff run signoff/silk_turn.toml` (make signoff)
 datasheet: layout
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) -m silk_turn.datasheet_plots --spec $(BUILD)/signoff/silk_turn/spec --out doc
 	for cell in residue_amp cap_array; do $(LAYOUT_PYTHON) layout/render_png.py $(BUILD)/layout/$$cell.gds $$cell doc/$${cell}_layout.png || exit 1; done
 

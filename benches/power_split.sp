@@ -5,7 +5,7 @@ supply power of each block in mdac_step's sequence
 .include $ROOT/cells/mdac_switches.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option reltol=1e-4
-.options klu
+* sparse, because KLU finds no operating point with the blocks on their own supply branches
 
 .param tper=416.6667n t0=200n
 .param vin1=0.79 vin2=-0.79 vin3=0.19

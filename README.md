@@ -43,7 +43,7 @@ The drawn core alone, in `signoff run signoff/silk_turn_core.toml` (kind analog,
 |---|---|
 | ![residue_amp layout](doc/residue_amp_layout.png) | ![cap_array layout](doc/cap_array_layout.png) |
 
-In the extracted run the loop crosses over at 16.5, 14.6 and 18.8 MHz at tt, slow_cold and fast_hot (amp_loop), the residue slews at 8.8, 7.1 and 11.2 V/us per side (mdac_step), and the bias current is 10.12, 8.80 and 12.04 uA (bias_startup). At the crossings of the specification's ranges (`signoff run signoff/silk_turn_crossings.toml`, extracted core) the amplifier keeps 86.9 dB and 75.9 degrees at ss with low R and C, the residue settles in 134.1 ns at ff with high R and C, and the bias current stays within 8.84 to 11.97 uA. The whole sweep, the comparator's offset over 20 samples and four mismatch samples of the converter at slow_cold and fast_hot are recorded in the design notes. Every one of those samples converts the eight inputs within 1 LSB. The noise, SNDR, DNL and model-match rows need the behavioural model, which is not built yet. Every open item is listed in signoff/pending, which CI prints.
+In the extracted run the loop crosses over at 16.5, 14.6 and 18.8 MHz at tt, slow_cold and fast_hot (amp_loop), the residue slews at 8.8, 7.1 and 11.2 V/us per side (mdac_step), and the bias current is 10.12, 8.80 and 12.04 uA (bias_startup). At the crossings of the specification's ranges (`signoff run signoff/silk_turn_crossings.toml`, extracted core) the amplifier keeps 86.9 dB and 75.9 degrees at ss with low R and C, the residue settles in 134.1 ns at ff with high R and C, and the bias current stays within 8.84 to 11.97 uA. The whole sweep, the comparator's offset over 20 samples and four mismatch samples of the converter at slow_cold and fast_hot are recorded in the design notes. Every one of those samples converts the eight inputs within 1 LSB. Every open item is listed in signoff/pending, which CI prints.
 
 ## Getting started
 
@@ -54,7 +54,7 @@ make demo    # converts the eight DC inputs at typical and prints the codes
 make test    # runs the pytest suite and `signoff run` on every configuration in signoff/
 ```
 
-The project needs `signoff`, the sign-off tool installed on this machine. Only SIGNOFF PASS on its last line means signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI (`.ci/run`) installs what it uses, runs `make test`, prints signoff/pending and its own wall time. The other tools are ngspice with XSPICE d_cosim, Icarus Verilog, Magic, netgen and KLayout with its Python module (for the layout scripts), Python 3 with pytest, and the sky130A PDK.
+The project needs `signoff`, the sign-off tool installed on this machine. Only SIGNOFF PASS on its last line means signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI (`.ci/run`) installs what it uses, runs `make test`, prints signoff/pending and its own wall time. The other tools are ngspice with XSPICE d_cosim, Icarus Verilog, Yosys (with read_slang), OpenROAD-flow-scripts under FLOW_HOME with OpenROAD and OpenSTA, Magic, netgen and KLayout with its Python module (for the layout scripts), Python 3 with numpy and pytest (and matplotlib for `make datasheet`), and the sky130A PDK.
 
 ## Blocks
 
@@ -92,8 +92,9 @@ adc_ctrl outputs code[9:0] with a valid pulse in P23 of each conversion. The cod
 - layout/: one klayout.db script per drawn block (GDS into build/layout), and render_png.py, which made the layout pictures in doc/
 - signoff/: silk_turn (the whole converter, kind models), silk_turn_core (the drawn core, kind analog) and silk_turn_crossings (the mended crossing cases), with the locked limits and signoff/pending
 - sweeps/: the crossings sweep behind `make crossings`, outside CI
-- benches/: ngspice decks run by signoff, with the amplify connection that amp_loop and cm_loop share in two .inc files; benches/adc_ctrl_cosim.sv wraps adc_ctrl into one input and one output vector for d_cosim
-- rtl/: controller
-- silk_turn/: measurement code (settling time, code error) and the bias loop's command bench
+- benches/: ngspice decks run by signoff, with the amplify connection that amp_loop, cm_loop and the model share in .inc files; benches/model/ holds the model bench's block decks, benches/logic/ the controller's self-checking testbench, and benches/adc_ctrl_cosim.sv wraps adc_ctrl into one input and one output vector for d_cosim
+- rtl/: controller; logic/synth.ys synthesizes it for the logic bench, and flow/adc_ctrl/ holds its OpenROAD flow configuration and constraints
+- silk_turn/: the error model (model.py) and its block simulations (blocks.py), measurement code (SNDR, DNL, INL, time constant, noise, settling time, code error), the command benches (model, model_match, bias_loop, logic_bench, logic_flow), the area estimate and the datasheet's plots
+- doc/datasheet.md: the datasheet
 - tests/: pytest suite, test inputs in tests/cases/, the planted faults in tests/faults/
 - doc/design_review.rst and doc/design_notes.md: review table and design failures
