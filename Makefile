@@ -50,10 +50,12 @@ area:
 	$(PYTHON) -m silk_turn.area
 
 # DATASHEET PLOTS
-# from the tables of the last `signoff run signoff/silk_turn.toml` (make signoff)
+# from the tables of the last `signoff run signoff/silk_turn.toml` (make signoff);
+# MODEL_SPEC names another run of the model bench, if one is wanted
+MODEL_SPEC ?= $(BUILD)/signoff/silk_turn/spec
 datasheet: layout
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) -m silk_turn.datasheet_plots --spec $(BUILD)/signoff/silk_turn/spec --out doc
+	$(PYTHON) -m silk_turn.datasheet_plots --spec $(BUILD)/signoff/silk_turn/spec --model-spec $(MODEL_SPEC) --out doc
 	for cell in residue_amp cap_array; do $(LAYOUT_PYTHON) layout/render_png.py $(BUILD)/layout/$$cell.gds $$cell doc/$${cell}_layout.png || exit 1; done
 
 # RUNS OUTSIDE CI
