@@ -38,8 +38,13 @@ pytest:
 # every configuration in signoff/, each to its own verdict
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each into its own log, which is
+# printed whole once all have ended.
 signoff: rtl layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p $(BUILD)/logs
+	runs=; for config in $(CONFIGS); do signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & runs="$$runs $$!"; done; \
+	status=0; for run in $$runs; do wait $$run || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; echo; done; exit $$status
 
 lock:
 	signoff lock

@@ -21,7 +21,7 @@ HALF = PERIOD / 2
 AMPLIFY_START = 50e-9 + 2 * PERIOD  # P13 of the mdac deck
 SAMPLE_BEFORE_END = 1e-9
 NOISE_BAND = (1e3, 10e9)
-SETTLED_FRACTION = 0.1          # the exponential fit starts once a step is 90% done
+SETTLED_FRACTION = 0.1          # the exponential fit starts once a step stays 90% done
 
 
 class SimulationError(RuntimeError):
@@ -133,25 +133,32 @@ def mdac(folder, header, netlist, loop_gain):
         middle = begin + HALF / 2
         decision = int(at(f"{lines}_dp", middle) > swing / 2) - int(at(f"{lines}_dn", middle) > swing / 2)
         end = at("residue", sample)
-        errors[name] = end - (2 * previous - decision * VREF) * closed_loop
         ends.append(end)
         decisions.append(decision)
 
         # the swap turns the amplifier's own output over, so its step is the largest
         start = at("residue", begin + 1e-9)
         step_size = end - start
+        # the fit starts where the residue last enters a band of a tenth of
+        # its step, because the swap first swings through the band the wrong way
         window = (time >= begin + 1e-9) & (time <= sample)
-        inside = np.abs(residue[window] - end) < SETTLED_FRACTION * abs(step_size)
-        if abs(step_size) < 0.05 or not inside.any():
+        outside = np.flatnonzero(np.abs(residue[window] - end) >= SETTLED_FRACTION * abs(step_size))
+        if abs(step_size) < 0.05 or not outside.size or outside[-1] >= window.sum() - 8:
             raise SimulationError(f"mdac: amplification {step} made no usable step ({step_size:.3g} V)")
-        settled_from = time[window][np.argmax(inside)]
+        settled_from = time[window][outside[-1] + 1]
         try:
             fit = time_constant(time, residue, settled_from, sample)
         except MetricsError as error:
             raise SimulationError(f"mdac: amplification {step}: {error}") from None
+
+        # static error against the settled value, and the part of the step
+        # still left at the sampling instant
+        settled = fit["v_final"]
+        errors[name] = settled - (2 * previous - decision * VREF) * closed_loop
         label = {1: "first", 2: "swap", 3: "later"}[step]
         taus[label] = fit["tau"]
-        remaining[label] = SETTLED_FRACTION * float(np.exp(-(sample - settled_from) / fit["tau"]))
+        left = fit["a"] * float(np.exp(-(sample - settled_from) / fit["tau"]))
+        remaining[label] = left / (start - settled)
         previous = end
     errors["b_crossed"] = errors["swap"]
     return {"static_error": errors, "remaining": remaining, "tau": taus, "residues": ends,

@@ -180,8 +180,8 @@ The model (silk_turn/model.py) converts with the parameters that the model bench
 | (Cs + Cf)/Cf, Cs/Cf and Cs + Cf of each set | caps | one AC point at 1 MHz, Cs bottom plates driven in phase and Cf in quadrature, top plates at 0.6 V through zero-volt sources |
 | loop gain at 1 kHz, amplifier DC gain | amplify | amp_loop's fixture and its voltage injection |
 | amplifier output noise | amplify | .noise of v(outp, outn) with the sparse solver, integrated from 1 kHz to 10 GHz |
-| static error of the first amplification, the swap and set A's later ones (set B's later ones take the swap's) | mdac | adc_core with phase_gen, one conversion of +0.7 V from set B's clear to P15 (d = +1, +1, +1), each end value against (2 r - d Vref) times the closed-loop factor, d read from the DAC lines |
-| time constant and the step left at the sampling instant | mdac | a fit of the exponential from 90% of each step to the sampling instant, first, swap and later |
+| static error of the first amplification, the swap and set A's later ones (set B's later ones take the swap's) | mdac | adc_core with phase_gen, one conversion of +0.7 V from set B's clear to P15 (d = +1, +1, +1), each settled value against (2 r - d Vref) times the closed-loop factor, d read from the DAC lines |
+| time constant and the step left at the sampling instant | mdac | a fit of v_final + a exp(-t/tau) from where the residue last enters a band of a tenth of its step to the sampling instant, first, swap and later; the static error is taken against v_final |
 | comparator trip points, with the ladder | comparators | one input ramped 96 mV around each threshold, 1 mV a strobe, through the mux's 1 kohm |
 
 - The first comparator deck ramped the two comparators' inputs apart, so both were near their trip points at once. Each one's kickback into the shared ladder taps then flipped the other's decisions over a band of 25 mV. With one input, as in the converter, one comparator decides firmly while the other is near its threshold, and the trip point is the middle of the band that remains (`band_hi`, `band_lo` in the log).
@@ -203,3 +203,4 @@ The first run of the model bench gave 552 uV of input-referred noise at tt with 
 | input pair current and Cc six times (tail 78 uA, sinks 53 um, Cc 32 um square) | 475 | 293 | 59.9 |
 
 Runs: `signoff sim` of the model bench on schematic copies in a scratch folder, at tt with no mismatch. Scaling the pair and Cc together keeps the crossover and the slew, and the noise falls as one over the square root of the scale at first, but at six times the sinks (22 nV) and the cascodes, which see Cc on the folding nodes, still hold it at 293 uV. None of the variants was drawn. Meeting 250 uV at fast_hot needs a new first stage: sinks fed from a reference at their own long length, so that they carry the current with less gm, and a larger input pair current and Cc. The row noise stays open in signoff/pending with these figures. SNDR meets its 55 dB with the drawn amplifier, because quantization and noise together still leave 2.4 dB.
+- The first fit of the swap started where the residue first came within a tenth of its step. At the swap the MDAC side first swings through that band the wrong way, from r1 towards -r1, so the fit took in the swing and put the settled value 19.7 mV off, with a 28.7 ns time constant. Starting where the residue last enters the band gives 7.6 ns and -0.11 mV at tt, like the other amplifications.
