@@ -171,4 +171,4 @@ Two findings of the third review are also carried by the error model, whose para
      - The model bench's mdac deck, printed as static_first_mv, static_swap_mv, static_a_crossed_mv and static_b_crossed_mv. pytest checks that a first-residue error of 3.125 mV moves the code by one LSB.
    * - F8
      - The swap amplification starts from the amplifier's own output turned over (-r1), so its step is r1 + r2, and it has its own time constant and remaining fraction.
-     - The mdac deck's three exponential fits (tau_first_ns, tau_swap_ns, tau_later_ns), and the fault tests/faults/chopper_switch_length.patch, which slows the first amplification to 55 ns and must fail the row sndr.
+     - The mdac deck's three exponential fits (tau_first_ns, tau_swap_ns, tau_later_ns), and the fault tests/faults/chopper_switch_length.patch, which raises the amplify connection's noise and slows the first amplification, and must fail the row sndr_nominal.
