@@ -204,3 +204,18 @@ The first run of the model bench gave 552 uV of input-referred noise at tt with 
 
 Runs: `signoff sim` of the model bench on schematic copies in a scratch folder, at tt with no mismatch. Scaling the pair and Cc together keeps the crossover and the slew, and the noise falls as one over the square root of the scale at first, but at six times the sinks (22 nV) and the cascodes, which see Cc on the folding nodes, still hold it at 293 uV. None of the variants was drawn. Meeting 250 uV at fast_hot needs a new first stage: sinks fed from a reference at their own long length, so that they carry the current with less gm, and a larger input pair current and Cc. The row noise stays open in signoff/pending with these figures. SNDR meets its 55 dB with the drawn amplifier, because quantization and noise together still leave 2.4 dB.
 - The first fit of the swap started where the residue first came within a tenth of its step. At the swap the MDAC side first swings through that band the wrong way, from r1 towards -r1, so the fit took in the swing and put the settled value 19.7 mV off, with a 28.7 ns time constant. Starting where the residue last enters the band gives 7.6 ns and -0.11 mV at tt, like the other amplifications.
+
+## Controller
+
+The controller's self-checking testbench (benches/logic/adc_ctrl_check.sv, bench logic_bench) runs 211 conversions, 11 fixed inputs at the ends of full scale, at both thresholds and at zero, and 200 from a fixed-seed LFSR, around a behavioural MDAC whose residues are whole numbers of Vref/2^16. It checks every code, every level's edge and phases, and valid, on the RTL and on a Yosys netlist in sky130_fd_sc_hd (147 cells) with the kit's cell models, and a reset test counts unknown outputs at 12 instants. Both runs give no failure and no unknown output. The planted fault tests/faults/logic_decision_bit.patch stores the even decisions one bit low and gives 201 failures on each.
+
+- The older bench in tests/rtl reads code at the rising edge of valid, before the netlist's flip-flops (1 ns with UNIT_DELAY) have moved it, so on the netlist it reports every code as the previous one. It stays in pytest on the RTL only. The new bench reads codes in mid-phase and fails a code that moves more than 20 ns after the edge while valid is high.
+- Yosys expands no environment variables in a script, so logic/synth.ys runs in its output folder with the RTL and the Liberty file linked in by name.
+
+The flow (silk_turn/logic_flow.py, bench logic_flow) runs the kit's stock OpenROAD-flow-scripts for sky130hd with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95, the nearest Liberty corners to the IP's 1.62 and 1.98 V), a 5% derate and a hold margin of 0.1 ns, then times 6_final.odb with its SPEF in OpenSTA, one Liberty a session. It gives 186.2 ns of setup slack, 0.148 ns of hold slack (rst_n's removal check at slow), no routing violation, 2,081 um2 of cells in a 6,602 um2 die, and 11.9 uW at the typical Liberty. One run takes about 100 s of wall time.
+
+- As installed, ORFS looks for openroad, sta and yosys in an empty folder under FLOW_HOME, so the script passes the ones on PATH as OPENROAD_EXE, OPENSTA_EXE and YOSYS_EXE.
+- The SDC takes rst_n as released by a register on the rising edge of clk. A chip whose reset is truly asynchronous needs a synchronizer in front of rst_n.
+- OpenSTA reads the flow's one SPEF at both corners.
+
+`make gate-dc` runs adc_dc at tt with the routed netlist (6_final.v) and the kit's cell models inside d_cosim in place of the RTL. Its eight codes (12, 1007, 192, 845, 344, 594, 499, 727) equal the RTL run's and the ideal codes, at 497.84 uW in both, with 879 and 829 s of user CPU time.
