@@ -61,7 +61,8 @@ MODEL_SPEC ?= $(BUILD)/signoff/silk_turn/spec
 datasheet: layout
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) -m silk_turn.datasheet_plots --spec $(BUILD)/signoff/silk_turn/spec --model-spec $(MODEL_SPEC) --out doc
-	for cell in residue_amp cap_array; do $(LAYOUT_PYTHON) layout/render_png.py $(BUILD)/layout/$$cell.gds $$cell doc/$${cell}_layout.png || exit 1; done
+	$(LAYOUT_PYTHON) layout/render_png.py $(BUILD)/layout/residue_amp.gds residue_amp doc/residue_amp_layout.png --width 500
+	$(LAYOUT_PYTHON) layout/render_png.py $(BUILD)/layout/cap_array.gds cap_array doc/cap_array_layout.png --width 1000
 
 # RUNS OUTSIDE CI
 # CONTROLLER ON SKY130_FD_SC_HD

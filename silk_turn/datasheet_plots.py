@@ -28,7 +28,10 @@ def figure(title):
 
 
 def save(fig, path, run):
-    fig.text(0.99, 0.01, STAMP.format(run=run), ha="right", va="bottom", fontsize=6, color="grey")
+    # the run's folder from build/ on, wherever the checkout lies
+    parts = Path(run).resolve().parts
+    shown = "/".join(parts[parts.index("build"):]) if "build" in parts else str(run)
+    fig.text(0.99, 0.01, STAMP.format(run=shown), ha="right", va="bottom", fontsize=6, color="grey")
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)

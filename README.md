@@ -35,6 +35,22 @@ The schematic columns come from `make schematic-rows`, which runs the benches wi
 | dc_codes (LSB) | <= 2 | | | | 0 | 1 | 0 | adc_dc |
 | power (uW) | <= 800 | | | | 498 | | | adc_dc |
 
+The model and logic rows come from the same run. The model's figures are worst of 20 mismatch samples where the row has samples, and nominal otherwise.
+
+| Row | Limit | tt | slow_cold | fast_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| noise (uV) | <= 250 | **552** | **477** | **649** | model | model |
+| sndr (dB, worst of 20 samples) | >= 55 | 57.23 | 57.83 | 56.35 | model | model |
+| sndr_nominal (dB) | >= 55 | 57.57 | 58.34 | 56.72 | model | model |
+| sndr_stretch (dB, worst of 20) | >= 58.5, stretch | 57.23 | 57.83 | 56.35 | model | model |
+| dnl_stretch (LSB, worst of 20) | <= 0.5, stretch | 0.31 | 0.28 | 0.33 | model | model |
+| model_match (LSB) | <= 1 | 0 | 1 | 0 | model and extracted | model_match |
+| logic_bench, logic_reset | 0 | 0, 0 | | | RTL and gate netlist | logic_bench |
+| logic_setup_slack, logic_hold_slack (ns) | >= 0 | 186.2, 0.148 | | | placed and routed | logic_flow |
+| logic_route | 0 | 0 | | | placed and routed | logic_flow |
+
+The noise row misses by a factor of two or more: the residue amplifier puts out 940 uV rms in its amplify connection at tt, set by its current sources against a 13 uA input pair. Three variants of its first stage are recorded in the design notes, and the row stays open in signoff/pending. The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, the power by block, the area and the error budget against the model's parameters.
+
 bias_startup, bias_loop and boot_stress hold no drawn block, so both columns are the same circuit. boot_stress misses its limit at fast_hot, where the phase generator's drivers overshoot their own rail (design notes); it stands open in signoff/pending. adc_dc was run only with the drawn core extracted, and its figures are from the runs after the controller's clears after reset (`signoff sim signoff/silk_turn.toml adc_dc` at tt, and the nominal runs of `make dc-mismatch`).
 
 The drawn core alone, in `signoff run signoff/silk_turn_core.toml` (kind analog, bench core_loop: the extracted amplifier in feedback through the extracted array), passes DRC, LVS and PEX and gives 83.4, 86.0 and 79.6 dB of DC gain at tt, slow_cold and fast_hot, with 83.5, 83.7 and 83.1 degrees at 17.7, 18.0 and 17.1 MHz on that lighter load. The layouts measure 5,278 um2 (residue_amp, 703 fF of extracted wiring) and 9,625 um2 (cap_array, 142 fF), from that run's figures.
