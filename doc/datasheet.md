@@ -156,7 +156,7 @@ The model bench (`python3 -m silk_turn.model_bench`, bench model) runs four deck
 - Capacitor ratios. One AC point at 1 MHz on cap_array alone, with each Cs bottom plate driven in phase and each Cf in quadrature while the top plates sit at 0.6 V through zero-volt sources. Each set's (Cs + Cf)/Cf and Cs/Cf are the means of both sides, and its Cs + Cf sets its kT/C.
 - Finite gain. The amplify connection of amp_loop (set A amplifying with d = 0, set B on the output, the chopper and both comparators), settled with the clock running and held by the operating-point fixture. The loop gain at 1 kHz from the series voltage injection gives the closed-loop factor T/(1 + T).
 - Amplifier noise. .noise of v(outp, outn) in the same deck, with the sparse solver, integrated from 1 kHz to 10 GHz. ngspice has no periodic noise analysis, so this is an estimate: the amplifier's noise in one static amplify connection, added to every residue as it is sampled. The kT/C of every sampling set is added on top, from its measured capacitance and the corner's temperature.
-- Static error and settling. adc_core itself runs one conversion of +0.7 V with typed controller levels, so phase_gen makes every switch edge. Each residue's end value is compared with (2 r - d Vref) times the closed-loop factor, with d read from the DAC lines. The first amplification, the chopper's swap and set A's later ones each get their own static error, and set B's later ones take the swap's. An exponential fit from 90% of each step to the sampling instant gives the time constant and the fraction of the step left when the next set samples. At the swap the model starts the residue from the previous one turned over, because the chopper turns the amplifier's output.
+- Static error and settling. adc_core itself runs one conversion of +0.7 V with typed controller levels, so phase_gen makes every switch edge. A fit of v_final + a exp(-t/tau), from where each residue last enters a band of a tenth of its step to the sampling instant, gives the time constant, the settled value and the fraction of the step left when the next set samples. The settled value is compared with (2 r - d Vref) times the closed-loop factor, with d read from the DAC lines. The first amplification, the chopper's swap and set A's later ones each get their own static error, and set B's later ones take the swap's. At the swap the model starts the residue from the previous one turned over, because the chopper turns the amplifier's output.
 - Comparator offsets. Both comparators see one input ramped 96 mV around each threshold, 1 mV a strobe, through the 1 kohm of the input mux, with the thresholds from bias_gen's ladder. The trip point is the middle of the band in which kickback lets decisions go either way.
 
 SNDR, SFDR and ENOB come from 4096 codes of a -0.5 dBFS coherent sine (409 cycles), with no window. DNL and INL come from the histogram of a ramp from -0.825 to +0.825 V with 64 hits per code on average, the two end codes left out, INL with its end-point line removed.
