@@ -186,7 +186,7 @@ The model (silk_turn/model.py) converts with the parameters that the model bench
 
 - The first comparator deck ramped the two comparators' inputs apart, so both were near their trip points at once. Each one's kickback into the shared ladder taps then flipped the other's decisions over a band of 25 mV. With one input, as in the converter, one comparator decides firmly while the other is near its threshold, and the trip point is the middle of the band that remains (`band_hi`, `band_lo` in the log).
 - The first mdac deck ran mdac_offset's sequence, whose switch lines are typed in and all open 3 ns before the phase ends. Its first static error came out at +0.94 mV at tt, and the model gave 1 LSB more than the transistors on three of adc_dc's eight inputs (model_match at tt). The hand-over kicks that set the static error depend on phase_gen's release order (third review, F1), so the deck now runs adc_core itself with typed controller levels. The first static error is then -0.12 mV, and the model's codes equal the transistors' on all eight inputs at tt.
-- With phase_gen in the mdac deck, the bench took 66 to 118 CPU seconds a sample in `signoff run` (`cpu_s` in the log), against the plan's 60: roughly 57 s for the mdac deck, 22 to 37 s for the amplify deck and 8 s for the comparators on a loaded machine. The mdac deck's step limit is 5 ns, as in adc_dc, where its static errors moved by 0.03 mV and its time constants by 2% against 2 ns. The budget is listed in signoff/pending with cpu_time.
+- With phase_gen in the mdac deck, the bench took 66 to 154 CPU seconds a sample in `signoff run` (`cpu_s` in the log), against the plan's 60: roughly 57 s for the mdac deck, 22 to 37 s for the amplify deck and 8 s for the comparators on a loaded machine. The mdac deck's step limit is 5 ns, as in adc_dc, where its static errors moved by 0.03 mV and its time constants by 2% against 2 ns. The budget is listed in signoff/pending with cpu_time.
 - With a 5 ns step limit in the amplify deck's settling transient, mismatch sample 7 at slow_cold missed the operating-point check by 39 mV, and the model bench failed there. At 2 ns and 1 ns it settles within 19 uV and 9 uV for about the same CPU time, so the amplify deck now shares amp_loop's settling block (benches/amplify_settle.inc) with its 1 ns limit.
 - The mdac deck draws its own capacitor mismatch, so its capacitors' ratio error at 0.6 and 0.4 V stays in the static errors of that sample, about 0.2 mV one sigma. The static error is taken at the d of that run. The reference error at other d is held by mdac_step's row static_error.
 - ngspice numbers its plots by analysis, so the spectrum of a .noise run is not always in noise1. The amplify deck reads the integrated plot and then the one before it.
