@@ -1,7 +1,6 @@
 """Block simulations that give the model its parameters, at one corner and sample."""
 
 import os
-import re
 import subprocess
 from pathlib import Path
 
@@ -28,9 +27,10 @@ class SimulationError(RuntimeError):
     """A block simulation that failed or left no usable result."""
 
 
-def write_deck(folder, name, header, netlist, switches=False):
-    """The deck benches/model/NAME.sp with the corner's models and cells in front."""
-    title, body = (DECKS / f"{name}.sp").read_text().split("\n", 1)
+def write_deck(folder, name, header, netlist, switches=False, source=None):
+    """The deck benches/model/NAME.sp, or source, as NAME.sp in folder with the
+    corner's models and cells in front."""
+    title, body = Path(source or DECKS / f"{name}.sp").read_text().split("\n", 1)
     lines = [title, f".include {header}", f".include {netlist}"]
     if switches:
         lines.append(f".include {SWITCHES}")
@@ -102,9 +102,9 @@ def amplify(folder, header, netlist):
 def mdac(folder, header, netlist, loop_gain):
     """P13 to P15 of one conversion of +0.7 V, with phase_gen making the edges.
 
-    The static error of each amplification is its end value against
-    (2 r - d Vref) times the closed-loop factor, with d read from the DAC
-    lines in mid-phase. The deck's own capacitors draw their own mismatch, so
+    The static error of each amplification is its settled value, from the
+    exponential fit, against (2 r - d Vref) times the closed-loop factor, with
+    d read from the DAC lines in mid-phase. The deck's own capacitors draw their own mismatch, so
     their ratio error at these residues stays in the static error. Set B's
     later amplifications take the swap's static error, and every later one
     the third amplification's time constant.

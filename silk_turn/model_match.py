@@ -16,10 +16,7 @@ TRANSISTOR_DECK = blocks.ROOT / "benches" / "adc_dc.sp"
 
 def transistor_codes(folder, header, netlist):
     """Run the adc_dc deck as it is, with this corner's models and cells."""
-    title, body = TRANSISTOR_DECK.read_text().split("\n", 1)
-    body = body.replace("$ROOT", str(blocks.ROOT)).replace("$PDK_ROOT", blocks.pdk_root())
-    deck = folder / "adc_dc.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    deck = blocks.write_deck(folder, "adc_dc", header, netlist, source=TRANSISTOR_DECK)
     log = blocks.run_deck(deck)
     blocks.check_log(log, ["power_uw"], "power_uw")
     try:
