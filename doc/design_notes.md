@@ -167,6 +167,8 @@ Every run is within the specification's 2 LSB. The nominal run at tt gives 0 LSB
 - The first mdac_offset amplified the zero input two phases after t = 0. Its first residue differed from later straight ones by up to 6 mV in mismatch samples at slow_cold, which looked like an offset that the chopper could not reach; with the amplifier crossed after the first amplification, the leftover was 1.5 mV sigma. The switched-capacitor CMFB had not settled from the deck's initial conditions. The deck now holds set B for eleven phases first, as a conversion does from P22 to P12, and the first residue matches the later ones within 0.3 mV.
 - A `meas ... when` that finds nothing voids a signoff run, and `<` or `>` inside `let` are read as redirections. The decks use vector band tests with `lt` and `gt`.
 
+- power_split instantiates adc_core's blocks in the deck, each on its own supply branch through a zero-volt source. With KLU, as in mdac_step, its operating point failed through gmin and source stepping; the sparse solver finds it, so the deck runs without KLU.
+
 ## CPU time of the converter run
 
 The first adc_dc run took 7.2 CPU minutes per 8 conversions at tt, after KLU, a 5 ns step limit and a phase generator cut from 444 to about 350 transistors (13.6 ms a time point with the sparse solver, 8.9 ms with KLU). The bootstrapped switches and the wider amplifier raised it to 903 s of user CPU time (`make cputime`, 4,749 time points in the first 3 us), over the plan's 10 minutes. The three corners run in parallel in CI, where signoff run took 1,005 s of wall time. The budget is listed as open in signoff/pending.
