@@ -24,7 +24,8 @@ $(BUILD)/layout/%.gds: layout/%_layout.py
 	$(LAYOUT_PYTHON) $< $@
 
 # TYPICAL CONVERSION
-demo: rtl
+# the configuration simulates the drawn blocks from their GDS
+demo: rtl layout
 	signoff sim $(CONFIG) adc_dc --corner tt --out $(BUILD)/demo
 	grep '^input' $(BUILD)/demo/spec/adc_dc/tt/post.log
 

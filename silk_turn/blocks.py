@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .metrics import MetricsError, integrated_noise, time_constant
-from .model import VREF, Parameters
+from .metrics import MetricsError, time_constant
+from .model import VREF, Parameters, autocovariance
 from .spice_output import SpiceOutputError, read_figures, read_noise
 from .waveform import WaveformError, crossings, read_table, value_at
 
@@ -19,7 +19,8 @@ PERIOD = 416.6667e-9
 HALF = PERIOD / 2
 AMPLIFY_START = 50e-9 + 2 * PERIOD  # P13 of the mdac deck
 SAMPLE_BEFORE_END = 1e-9
-NOISE_BAND = (1e3, 10e9)
+NOISE_BAND = (1e3, 10e9)        # the .noise sweep of amplify.sp
+NOISE_AGREEMENT = 0.01          # of the spectrum's integral against ngspice's total
 SETTLED_FRACTION = 0.1          # the exponential fit starts once a step stays 90% done
 
 
@@ -84,18 +85,31 @@ def amplify(folder, header, netlist):
     deck = write_deck(folder, "amplify", header, netlist, switches=True)
     log = run_deck(deck)
     values = check_log(log, ["loop_gain_db", "dc_gain_db", "output_noise_uv"], "amplify done")
-    try:
-        frequency, density = read_noise(Path(folder) / "noise.txt")
-        noise = integrated_noise(frequency, density, *NOISE_BAND)
-    except (SpiceOutputError, WaveformError, MetricsError) as error:
-        raise SimulationError(f"amplify: {error}") from None
+    covariance = noise_covariance(Path(folder) / "noise.txt", values["output_noise_uv"] * 1e-6)
     return {
         "loop_gain": 10 ** (values["loop_gain_db"] / 20),
         "loop_gain_db": values["loop_gain_db"],
         "dc_gain_db": values["dc_gain_db"],
-        "amplifier_noise": noise,
+        "amplifier_covariance": covariance,
         "ngspice_noise_uv": values["output_noise_uv"],
     }
+
+
+def noise_covariance(path, total):
+    """R(k) of the amplifier's output noise from its wrdata spectrum.
+
+    ngspice's own total covers the same band, so R(0) must agree with it.
+    """
+    try:
+        frequency, density = read_noise(path)
+        covariance = autocovariance(frequency, density, *NOISE_BAND)
+    except (SpiceOutputError, ValueError) as error:
+        raise SimulationError(f"amplify: {error}") from None
+    rms = float(np.sqrt(covariance[0]))
+    if not abs(rms - total) <= NOISE_AGREEMENT * total:
+        raise SimulationError(f"amplify: the spectrum in {Path(path).name} integrates to {rms * 1e6:.1f} uV, "
+                              f"ngspice's total is {total * 1e6:.1f} uV")
+    return tuple(float(value) for value in covariance)
 
 
 # AMPLIFY CONNECTION: STATIC ERROR AND SETTLING
@@ -216,6 +230,6 @@ def parameters(folder, header, netlist, temperature):
     model = Parameters(
         gain_in=caps["gain_in"], gain_ref=caps["gain_ref"], sampling_pf=caps["sampling_pf"],
         loop_gain=gain["loop_gain"], static_error=steps["static_error"], remaining=steps["remaining"],
-        trip_hi=trips["trip_hi"], trip_lo=trips["trip_lo"], amplifier_noise=gain["amplifier_noise"],
+        trip_hi=trips["trip_hi"], trip_lo=trips["trip_lo"], amplifier_covariance=gain["amplifier_covariance"],
         temperature=temperature)
     return model, {"caps": caps, "amplify": gain, "mdac": steps, "comparators": trips}

@@ -12,9 +12,10 @@ import numpy as np
 
 from . import blocks
 from .metrics import MetricsError, coherent_cycles, ramp_linearity, sine_figures
-from .model import BITS, VREF, convert, input_noise
+from .model import BITS, VREF, amplifier_input_variance, convert, input_noise, ktc_input_variance
 
-FIGURES = ("input_noise_uv", "sndr_db", "sfdr_db", "enob", "dnl_lsb", "inl_lsb")
+FIGURES = ("input_noise_uv", "ktc_noise_uv", "amplifier_input_noise_uv", "sndr_db", "sfdr_db", "enob",
+           "dnl_lsb", "inl_lsb")
 
 SINE_SAMPLES = 4096
 SINE_DBFS = -0.5
@@ -44,6 +45,8 @@ def figures(parameters, seed):
     linearity = ramp_linearity(convert(ramp_input(), parameters, rng), BITS)
     return {
         "input_noise_uv": input_noise(parameters) * 1e6,
+        "ktc_noise_uv": np.sqrt(ktc_input_variance(parameters)) * 1e6,
+        "amplifier_input_noise_uv": np.sqrt(amplifier_input_variance(parameters)) * 1e6,
         "sndr_db": sine["sndr_db"],
         "sfdr_db": sine["sfdr_db"],
         "enob": sine["enob"],

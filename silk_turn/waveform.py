@@ -6,8 +6,9 @@ import re
 import sys
 from pathlib import Path
 
-# wrdata prints every number in exponent form, so a shorter token is a cut line
-NUMBER = re.compile(r"^[-+]?\d+\.\d+e[-+]\d+$", re.IGNORECASE)
+# wrdata prints every number with an exponent of two digits or more (e-09),
+# so a shorter token is a cut line: 1.42858390e-0 would read as 1.43
+NUMBER = re.compile(r"^[-+]?\d+\.\d+e[-+]\d{2,}$", re.IGNORECASE)
 
 
 class WaveformError(ValueError):
@@ -18,12 +19,16 @@ def read_table(path):
     """Read a table written with wr_singlescale and wr_vecnames set.
 
     Returns a dict of column name to list of floats. Every row must have as
-    many numbers as the header has names, and time must not decrease.
+    many numbers as the header has names, the file must end in a line break,
+    and time must not decrease.
     """
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such table")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    text = path.read_text()
+    if text and not text.endswith("\n"):
+        raise WaveformError(f"{path}: the last line has no line break, so the table was cut short")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise WaveformError(f"{path}: empty table")
     names = lines[0]

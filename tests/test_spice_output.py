@@ -70,13 +70,43 @@ def test_noise_table_integrates_to_its_closed_form():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("metrics_noise_truncated.txt", "1 fields, header has 2"),
+    ("metrics_noise_truncated.txt", "no line break"),
     ("metrics_noise_garbled.txt", "not a number"),
     ("metrics_noise_absent.txt", "no such table"),
+    ("amplify_noise_cut.txt", "'1.42824255e-0' is not a number"),
+    ("amplify_noise_unterminated.txt", "no line break"),
 ])
 def test_broken_noise_tables_fail(name, message):
     with pytest.raises(SpiceOutputError, match=message):
         read_noise(CASES / name)
+
+
+def test_whole_noise_table_of_the_amplify_connection_reads():
+    frequency, density = read_noise(CASES / "amplify_noise.txt")
+    assert len(frequency) == len(density) == 141
+    assert frequency[-1] == pytest.approx(1e10)
+    assert density[-1] == pytest.approx(1.42824255e-09)
+
+
+@pytest.mark.parametrize("name, cut, message", [
+    ("metrics_noise_truncated.txt", "", "1 fields, header has 2"),
+    ("amplify_noise.txt", "e-09 \n", "'1.42824255' is not a number"),
+    ("amplify_noise.txt", "-09 \n", "'1.42824255e' is not a number"),
+])
+def test_cut_row_fails_even_with_a_line_break(tmp_path, name, cut, message):
+    text = (CASES / name).read_text()
+    assert text.endswith(cut)
+    (tmp_path / "noise.txt").write_text(text[:len(text) - len(cut)] + "\n")
+    with pytest.raises(SpiceOutputError, match=message):
+        read_noise(tmp_path / "noise.txt")
+
+
+@pytest.mark.parametrize("token", ["1.5e-9", "1.5e+1", "1.5", "15e-09", "1.5e09"])
+def test_numbers_without_a_whole_exponent_fail(tmp_path, token):
+    table = tmp_path / "noise.txt"
+    table.write_text(f" frequency onoise_spectrum\n 1.000000e+03 2.000000e-06\n 1.000000e+04 {token}\n")
+    with pytest.raises(SpiceOutputError, match="is not a number"):
+        read_noise(table)
 
 
 def test_table_of_another_sweep_fails(tmp_path):
