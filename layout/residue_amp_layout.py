@@ -26,8 +26,7 @@ TAP_HEIGHT = 410
 TAP_TO_DIFF = 1400
 CHANNEL_GAP = 1000  # tallest diffusion to the first track
 BAND_GAP = 600
-CAP = 13000
-SEGMENT = 25000  # resistor body between heads
+CAP = 27400
 HEAD = 2080
 SEGMENT_PITCH = 1000
 
@@ -152,52 +151,72 @@ pair_columns, pair_gates = centroid_pair(16, "foldp", "foldn", "inp", "inn")
 ROWS = [
     ("n", "vss", ISLAND_GAP, [
         Island("n", 1000, 8000, ["vbcm", "vss"], ["vbcm"]),
-        Island("n", 1000, 2000, ["vbpc", "vss"], ["ibias"]),
+        Island("n", 1000, 6000, ["vbpc", "vss"], ["ibias"]),
         Island("n", 1000, 10000, ["vbp", "vss"], ["ibias"]),
-        Island("n", 1000, 10250, ["foldp", "vss", "foldn", "vss", "foldp"], ["ibias"] * 4),
         Island("n", 1000, 10000, ["vss", "ibias"], ["ibias"]),
         Island("n", 1000, 10000, ["vss", "vbpo"], ["ibias"]),
-        Island("n", 250, 2000, ["nshift", "vbnc"], ["vbnc"]),
+        Island("n", 1000, 8750, ["vbl", "vss", "vbl"], ["ibias"] * 2),
+        Island("n", 350, 7000, ["nshift", "vbnc"], ["vbnc"]),
+        Island("n", 500, 8000, ["srefdeg", "vsink"], ["vsink"]),
     ]),
     ("n", "vss", ISLAND_GAP, [
-        Island("n", 500, 10000, alternate(4, "outp", "vss"), ["firstp"] * 4),
-        Island("n", 250, 5000, ["foldn", "firstn"], ["vbnc"]),
-        Island("n", 250, 5000, ["firstp", "foldp", "firstp"], ["vbnc"] * 2),
-        Island("n", 250, 5000, ["firstn", "foldn"], ["vbnc"]),
-        Island("n", 500, 10000, alternate(4, "outn", "vss"), ["firstn"] * 4),
+        Island("n", 500, 8000, alternate(5, "foldp", "sinkdegp")[:6], ["vsink"] * 5),
+        Island("n", 500, 8000, alternate(5, "foldn", "sinkdegn")[:6][::-1], ["vsink"] * 5),
+    ]),
+    ("n", "vss", ISLAND_GAP, [
+        Island("n", 500, 12000, alternate(4, "outp", "vss"), ["firstp"] * 4),
+        Island("n", 350, 12250, ["foldn", "firstn", "foldn"], ["vbnc"] * 2),
+        Island("n", 350, 12250, ["firstp", "foldp", "firstp", "foldp", "firstp"], ["vbnc"] * 4),
+        Island("n", 350, 12250, ["foldn", "firstn", "foldn"], ["vbnc"] * 2),
+        Island("n", 500, 12000, alternate(4, "outn", "vss"), ["firstn"] * 4),
     ]),
     ("p", "vdd", ISLAND_GAP, [
-        Island("p", 500, 4000, ["vdd", "pdiode"], ["pdiode"]),
-        Island("p", 1000, 4000, ["vdd", "vbnc"], ["vbp"]),
+        Island("p", 300, 8000, ["vdd", "pdiode"], ["pdiode"]),
+        Island("p", 1000, 10000, ["vdd", "vbnc"], ["vbp"]),
         Island("p", 1000, 10000, ["vbp", "vdd", "vbp"], ["vbp"] * 2),
-        Island("p", 1000, 13000, ["tail", "vdd", "tail"], ["vbp"] * 2),
-        Island("p", 1000, 10000, ["topp", "vdd", "topn", "vdd", "topp"], ["vbp"] * 4),
+        Island("p", 1000, 11700, alternate(10, "vdd", "tail"), ["vbp"] * 10),
         Island("p", 1000, 4000, ["vdd", "vbcm"], ["vbp"]),
         Island("p", 500, 10000, ["vbpo", "vdd", "vbpo"], ["vbpo"] * 2),
-        Island("p", 1000, 15000, alternate(4, "vdd", "tailc"), ["vbp"] * 4),
+        Island("p", 1000, 12000, alternate(6, "vdd", "tailc"), ["vbp"] * 6),
+        Island("p", 500, 10000, ["lrefdeg", "vbl"], ["vbl"]),
+        Island("p", 500, 10000, ["topp", "loaddegp", "topp"], ["vbl"] * 2),
+        Island("p", 500, 10000, ["topn", "loaddegn", "topn"], ["vbl"] * 2),
     ]),
     ("p", "vdd", ISLAND_GAP, [
         Island("p", 500, 10000, alternate(16, "outp", "vdd"), ["vbpo"] * 16),
-        Island("p", 500, 10000, ["topn", "firstn"], ["vbpc"]),
-        Island("p", 500, 10000, ["firstp", "topp", "firstp"], ["vbpc"] * 2),
-        Island("p", 500, 10000, ["firstn", "topn"], ["vbpc"]),
+        Island("p", 300, 7500, ["firstn", "topn", "firstn"], ["vbpc"] * 2),
+        Island("p", 300, 7500, ["firstp", "topp", "firstp", "topp", "firstp"], ["vbpc"] * 4),
+        Island("p", 300, 7500, ["firstn", "topn", "firstn"], ["vbpc"] * 2),
         Island("p", 500, 10000, alternate(16, "outn", "vdd"), ["vbpo"] * 16),
     ]),
     ("p", None, 4000, [
-        Island("p", 150, 8125, pair_columns, pair_gates, dummies=True),
-        Island("p", 150, 5000, ["foldp", "tailc", "vss", "tailc", "vss", "tailc", "foldn"],
-               ["vbcm", "cmc", "cmc", "cmc", "cmc", "vbcm"], dummies=True),
+        Island("p", 150, 10500, pair_columns, pair_gates, dummies=True),
+        Island("p", 150, 5000, ["vsink", "tailc", "vsink", "tailc", "vss"],
+               ["cmc", "cmc", "cmc", "vbcm"], dummies=True),
     ]),
 ]
 WELL_TAPS = ["tail", "tailc"]  # one well each in the last row
 
 
 # RESISTORS
-# Both poly resistors are folded into 25 um segments joined in local
-# interconnect. Each extra head adds about 0.6 kOhm of contact resistance,
-# under 2% of either resistor in all.
-def resistor(first, last, segments, y, risers, band):
-    xs, xe = -SEGMENT // 2, SEGMENT // 2
+# Each poly resistor is folded into equal segments joined in local
+# interconnect, centred on the same axis and stacked. Each extra head adds
+# about 0.6 kOhm of contact resistance, under 2% of either long resistor.
+# Every riser gets its own x, because the risers of a lower resistor pass
+# over the heads of those above it.
+risers_used = []
+
+
+def riser_x(low, high):
+    for x in range(snap(low + 200), high - 199, 10):
+        if all(abs(x - used) >= 440 for used in risers_used):
+            risers_used.append(x)
+            return x
+    raise SystemExit("no riser position left on a resistor head")
+
+
+def resistor(first, last, segments, y, length, band):
+    xs, xe = -snap(length / 2), snap(length / 2)
     heads = {"left": (xs - HEAD, xs + 80), "right": (xe - 80, xe + HEAD)}
     centres = [y + i * SEGMENT_PITCH for i in range(segments)]
     for yc in centres:
@@ -216,7 +235,9 @@ def resistor(first, last, segments, y, risers, band):
     for i in range(segments - 1):
         hx0, hx1 = heads["right" if i % 2 == 0 else "left"]
         box("li", hx0, centres[i] + 175, hx1, centres[i + 1] - 175)
-    for i, net, x in ((0, first, risers[0]), (segments - 1, last, risers[1])):
+    ends = ((0, first, "left"), (segments - 1, last, "left" if segments % 2 == 0 else "right"))
+    for i, net, side in ends:
+        x = riser_x(*heads[side])
         square("mcon", x, centres[i], 170)
         reach(net, band, x, centres[i] - 145)
     return high + 460
@@ -250,9 +271,21 @@ def channel(band, floor):
     return floor + len(nets) * TRACK_PITCH
 
 
-xs = -SEGMENT // 2
-edge = resistor("vbpc", "pdiode", 8, 635, [xs - 1700, xs - 1100], 0)
-edge = resistor("nshift", "vss", 5, edge + 2000, [xs - 500, SEGMENT // 2 + 1000], 0)
+# first net, last net, segments, total length (nm)
+RESISTORS = [
+    ("vbpc", "pdiode", 4, 83000),
+    ("nshift", "vss", 4, 77000),
+    ("srefdeg", "vss", 1, 11250),
+    ("vdd", "lrefdeg", 1, 12600),
+    ("sinkdegp", "vss", 1, 2250),
+    ("sinkdegn", "vss", 1, 2250),
+    ("vdd", "loaddegp", 1, 6300),
+    ("vdd", "loaddegn", 1, 6300),
+]
+edge = 635
+for first, last, segments, length in RESISTORS:
+    edge = resistor(first, last, segments, edge, length // segments, 0) + 2000
+edge -= 2000
 ceiling = channel(0, edge + CHANNEL_GAP)
 
 wells = []
