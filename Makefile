@@ -3,7 +3,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 
-.PHONY: all rtl layout demo test pytest signoff lock datasheet area logic-flow gate-dc cputime dc-mismatch crossings schematic-rows tgate-sweep comparator-bench power-split design-benches clean
+.PHONY: all rtl layout demo test pytest signoff lock datasheet area logic-flow gate-dc cputime dc-mismatch crossings schematic-rows tgate-sweep comparator-bench power-split design-benches noise-record clean
 
 all: rtl layout
 
@@ -107,6 +107,11 @@ power-split: rtl layout
 
 design-benches:
 	signoff sim $(CONFIG) tgate_ron boot_ron phase_order comparator --out $(BUILD)/design
+
+# the residue amplifier's output noise by device group and its first stage's
+# operating point, on the schematic
+noise-record:
+	$(PYTHON) -m silk_turn.noise_record --config sweeps/noise_record.toml --corner tt slow_cold fast_hot --out $(BUILD)/noise_record
 
 clean:
 	rm -rf $(BUILD)

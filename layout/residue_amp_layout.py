@@ -273,7 +273,7 @@ def channel(band, floor):
 
 # first net, last net, segments, total length (nm)
 RESISTORS = [
-    ("vbpc", "pdiode", 4, 83000),
+    ("vbpc", "pdiode", 4, 134000),
     ("nshift", "vss", 4, 77000),
     ("srefdeg", "vss", 1, 11250),
     ("vdd", "lrefdeg", 1, 12600),
