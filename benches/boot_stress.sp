@@ -2,9 +2,10 @@ boot_switch device voltages over converter phases at both ends of the signal ran
 * Each switch passes one end of the range onto a 0.5 pF plate in alternate
 * phases, and a reference tgate drives that plate to the other end in the
 * phases between, as the MDAC's bottom plates see it. Every line is driven
-* as in the converter, by a kit gate into the phase generator's driver,
-* with the non-overlap of the phase generator. Each line carries two
-* switches, as each MDAC line does, and the wire of the capacitor array.
+* as in the converter, by a kit gate into the phase generator's driver for
+* its kind of switch, with the non-overlap of the phase generator. Each line
+* carries two switches, as each MDAC line does, and the wire of the
+* capacitor array.
 .include $ROOT/cells/phase_gen.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param half=208.333n gap=2n
@@ -21,7 +22,7 @@ vplate plate_src 0 pulse({vdd} 0 {gap} 1n 1n {half-2*gap} {2*half})
 xswitchgate switch_src 0 0 vddb vddb switch_in sky130_fd_sc_hd__inv_1
 xswitchdriver switch_in en enb vddb 0 phase_gen_driver
 xplategate plate_src 0 0 vddb vddb plate_in sky130_fd_sc_hd__inv_1
-xplatedriver plate_in plate_en plate_enb vddb 0 phase_gen_driver
+xplatedriver plate_in plate_en plate_enb vddb 0 phase_gen_tgate_driver
 cwen en 0 5f
 cwplate plate_en 0 5f
 

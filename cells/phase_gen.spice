@@ -152,25 +152,27 @@ xgc1 k12_b k4_b ch_s_en vdd vss phase_gen_nand2
 xgc2 k13_b k3_b ch_x_en vdd vss phase_gen_nand2
 
 * SWITCH DRIVERS
-* Larger drivers for the lines that reach the wide bottom-plate tgates.
-xda1 a_vin_en a_vin a_vin_b vdd vss phase_gen_driver
-xda2 a_topv_en a_topv a_topv_b vdd vss phase_gen_driver
+* Lines of bootstrapped switches get the damped driver. The tgate and
+* top-plate lines keep sharp edges, because the sampling instants and the
+* strobe's order against the top plates hang on them.
+xda1 a_vin_en a_vin a_vin_b vdd vss phase_gen_tgate_driver
+xda2 a_topv_en a_topv a_topv_b vdd vss phase_gen_tgate_driver
 xda3 a_out_en a_out a_out_b vdd vss phase_gen_driver
 xda4 a_cf_en a_cf a_cf_b vdd vss phase_gen_driver
-xda5 a_top_en a_top a_top_b vdd vss phase_gen_driver
-xda6 a_dp_en a_dp a_dp_b vdd vss phase_gen_driver
-xda7 a_dn_en a_dn a_dn_b vdd vss phase_gen_driver
+xda5 a_top_en a_top a_top_b vdd vss phase_gen_tgate_driver
+xda6 a_dp_en a_dp a_dp_b vdd vss phase_gen_tgate_driver
+xda7 a_dn_en a_dn a_dn_b vdd vss phase_gen_tgate_driver
 xda8 a_dz_en a_dz a_dz_b vdd vss phase_gen_driver
-xdb1 b_topv_en b_topv b_topv_b vdd vss phase_gen_driver
+xdb1 b_topv_en b_topv b_topv_b vdd vss phase_gen_tgate_driver
 xdb2 b_out_en b_out b_out_b vdd vss phase_gen_driver
 xdb3 b_cf_en b_cf b_cf_b vdd vss phase_gen_driver
-xdb4 b_top_en b_top b_top_b vdd vss phase_gen_driver
-xdb5 b_dp_en b_dp b_dp_b vdd vss phase_gen_driver
-xdb6 b_dn_en b_dn b_dn_b vdd vss phase_gen_driver
+xdb4 b_top_en b_top b_top_b vdd vss phase_gen_tgate_driver
+xdb5 b_dp_en b_dp b_dp_b vdd vss phase_gen_tgate_driver
+xdb6 b_dn_en b_dn b_dn_b vdd vss phase_gen_tgate_driver
 xdb7 b_dz_en b_dz b_dz_b vdd vss phase_gen_driver
 xdb8 b_cfz_en b_cfz b_cfz_b vdd vss phase_gen_driver
-xdm1 m_vin_en m_vin m_vin_b vdd vss phase_gen_driver
-xdm2 m_out_en m_out m_out_b vdd vss phase_gen_driver
+xdm1 m_vin_en m_vin m_vin_b vdd vss phase_gen_tgate_driver
+xdm2 m_out_en m_out m_out_b vdd vss phase_gen_tgate_driver
 xdc1 ch_s_en ch_s ch_s_b vdd vss phase_gen_driver
 xdc2 ch_x_en ch_x ch_x_b vdd vss phase_gen_driver
 
@@ -258,7 +260,19 @@ xpfb q g store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 .ends phase_gen_latch
 
 * enable in, true and complement lines out
+.subckt phase_gen_tgate_driver en line line_b vdd vss
+x1 en line_b vdd vss phase_gen_inv wn=1 wp=2
+x2 line_b line vdd vss phase_gen_inv wn=2 wp=4
+.ends phase_gen_tgate_driver
+
+* enable in, true and complement lines out, for bootstrapped switches
+* The MIM loads slow the edges to 0.3 to 1.1 ns at 1.98 V and hold each
+* inverter's feedthrough to about 6 mV past its rail. A weaker x1 took 3 mV
+* more off the switch's stress, but a_cf then no longer fell after P13 in
+* phase_order at tt and slow_cold.
 .subckt phase_gen_driver en line line_b vdd vss
 x1 en line_b vdd vss phase_gen_inv wn=1 wp=2
 x2 line_b line vdd vss phase_gen_inv wn=2 wp=4
+xdampb line_b vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ about 150 fF
+xdamp line vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
 .ends phase_gen_driver

@@ -57,7 +57,10 @@ With the strobe on the raw NOR of the early phases, the comparators fired within
 | xcascode w = 5 um | 1.853 | 1.967 | 2.007 | 2.023 |
 | and xrelease w = 0.42 um | 1.864 | 1.966 | 2.007 | 2.019 |
 | and 8 fF from middle to vss | 1.858 | 1.927 | 1.999 | 2.081 |
-| and xbias w = 1 um (the cell now) | 1.864 | 1.956 | 2.002 | 2.011 |
+| and xbias w = 1 um | 1.864 | 1.956 | 2.002 | 2.011 |
+| and MIM loads on the enable lines, plate through the tgate driver (the cell and driver now) | 1.832 | 1.940 | 1.989 | 1.989 |
+
+phase_gen now drives the bootstrapped switches' lines through phase_gen_driver with 150 fF of MIM on enb and 100 fF on en, which slows their edges to 0.3 to 1.1 ns at 1.98 V. The top-plate, reference, input and mux lines keep the undamped phase_gen_tgate_driver, because the sampling instants and the strobe's order hang on them, and boot_stress now drives its plate that way too. boot_stress gives 1.989 V at fast_hot and at ss, 1.98 V, -20 C, and 1.987 V at ff with high R and C, 1.98 V, 85 C. What remains above 1.98 V is no longer the lines. In copies of the bench driven by ideal enables that stay exactly on the rails, at fast_hot, the rising enb still lifts middle above vdd through xbias by 16, 9, 2.3 and 1.1 mV for edges of 0.3, 0.6, 2.4 and 4.8 ns, and each reference tgate edge pulls the open switch's gate 4 to 6 mV below vss through the pass device. At a 1.98 V supply every device across the rails then sees a few mV more than 1.98 V. A weaker first inverter in the driver reached 1.986, 1.984 and 1.985 V at the three 1.98 V corners, but a_cf then no longer fell after P13 in phase_order at tt and slow_cold, so it was dropped. Feeding a small capacitor from an earlier stage cancelled enb's feedthrough (5.5 mV to under 1 mV) without moving the floor. The row stays open at the three 1.98 V corners after these recorded attempts. Meeting it needs a switch whose devices across the rails never carry the full supply, such as stacked devices. phase_order (0.586, 0.830 and 0.478 ns of margin at tt, slow_cold and fast_hot), boot_ron and tgate_ron at slow_cold and mdac_step at slow_cold (119.1 ns, 0.354 mV, extracted core) pass with the damped lines (`signoff sim`, run one bench at a time).
 
 ## Residue amplifier
 
@@ -166,6 +169,8 @@ Every run is within the specification's 2 LSB. The nominal run at tt gives 0 LSB
 - With the chopper in amp_loop, the fixture still held cmc against the MDAC side of the outputs, which floats in .op while the chopper waits for its bootstrap capacitors. At slow_cold the amplifier started at the rail, and the settling transient latched there with the summing nodes near 1 V. The fixture now senses the amplifier's own outputs, as the CMFB does.
 - The first mdac_offset amplified the zero input two phases after t = 0. Its first residue differed from later straight ones by up to 6 mV in mismatch samples at slow_cold, which looked like an offset that the chopper could not reach; with the amplifier crossed after the first amplification, the leftover was 1.5 mV sigma. The switched-capacitor CMFB had not settled from the deck's initial conditions. The deck now holds set B for eleven phases first, as a conversion does from P22 to P12, and the first residue matches the later ones within 0.3 mV.
 - A `meas ... when` that finds nothing voids a signoff run, and `<` or `>` inside `let` are read as redirections. The decks use vector band tests with `lt` and `gt`.
+- From P23 to P12 the amplifier holds set B cleared, with Cs and Cf both as feedback (a factor near 0.91) and only the comparators and the CMFB as load. hold_loop measures that loop as amp_loop does, and the project row hold_phase_margin holds it to 45 degrees. With the first drawn stage it gave 79.9, 80.1 and 78.7 degrees at tt, slow_cold and fast_hot (schematic, `signoff sim --schematic` on a copy of the tree before the new stage).
+- Cc through the cascode closes an inner loop at the folding node, which a larger Cc and gm1 damp less, and amp_loop's phase margin does not see it. silk_turn/inner_loop.py cuts each Cc from its folding node in a copy of amp_loop's netlist (extracted wiring between the same nodes moves with it), breaks the loop there and reads the gain margin where its phase crosses. The project row inner_gain_margin holds it to 10 dB. With the first drawn stage it gave 18.3, 18.1 and 18.3 dB (schematic, the same runs).
 
 - power_split instantiates adc_core's blocks in the deck, each on its own supply branch through a zero-volt source. With KLU, as in mdac_step, its operating point failed through gmin and source stepping; the sparse solver finds it, so the deck runs without KLU.
 
@@ -192,6 +197,7 @@ The model (silk_turn/model.py) converts with the parameters that the model bench
 - With a 5 ns step limit in the amplify deck's settling transient, mismatch sample 7 at slow_cold missed the operating-point check by 39 mV, and the model bench failed there. At 2 ns and 1 ns it settles within 19 uV and 9 uV for about the same CPU time, so the amplify deck now shares amp_loop's settling block (benches/amplify_settle.inc) with its 1 ns limit.
 - The mdac deck draws its own capacitor mismatch, so its capacitors' ratio error at 0.6 and 0.4 V stays in the static errors of that sample, about 0.2 mV one sigma. The static error is taken at the d of that run. The reference error at other d is held by mdac_step's row static_error.
 - ngspice numbers its plots by analysis, so the spectrum of a .noise run is not always in noise1. The amplify deck reads the integrated plot and then the one before it.
+- The first fit of the swap started where the residue first came within a tenth of its step. At the swap the MDAC side first swings through that band the wrong way, from r1 towards -r1, so the fit took in the swing and put the settled value 19.7 mV off, with a 28.7 ns time constant. Starting where the residue last enters the band gives 7.6 ns and -0.11 mV at tt, like the other amplifications.
 
 ## Amplifier noise
 
@@ -205,7 +211,63 @@ The first run of the model bench gave 552 uV of input-referred noise at tt with 
 | input pair current and Cc six times (tail 78 uA, sinks 53 um, Cc 32 um square) | 475 | 293 | 59.9 |
 
 Runs: `signoff sim` of the model bench on schematic copies in a scratch folder, at tt with no mismatch. Scaling the pair and Cc together keeps the crossover and the slew, and the noise falls as one over the square root of the scale at first, but at six times the sinks (22 nV) and the cascodes, which see Cc on the folding nodes, still hold it at 293 uV. None of the variants was drawn. Meeting 250 uV at fast_hot needs a new first stage: sinks fed from a reference at their own long length, so that they carry the current with less gm, and a larger input pair current and Cc. The row noise stays open in signoff/pending with these figures. SNDR meets its 55 dB with the drawn amplifier, because quantization and noise together still leave 2.4 dB.
-- The first fit of the swap started where the residue first came within a tenth of its step. At the swap the MDAC side first swings through that band the wrong way, from r1 towards -r1, so the fit took in the swing and put the settled value 19.7 mV off, with a 28.7 ns time constant. Starting where the residue last enters the band gives 7.6 ns and -0.11 mV at tt, like the other amplifications.
+
+## Low-noise first stage
+
+The second drawn first stage was sized against the error budget's noise lines at fast_hot. Indirect compensation into the folding node stays. The input pair carries 28 uA a side at tt in weak inversion (W = 168 um, L = 0.15 um, 431 uS), four and a half times the first stage's current, and Cc grew from 13 to 27.4 um square, so the crossover stayed near 18 MHz. Every current source was then made to count little against that gm.
+
+- The folding sinks are five 8 by 0.5 um fingers a side on 2.25 um of high_po_0p35 each side (about 0.18 V), fed by a one-finger replica at the same density. The poly carries the noise that a low-gm/Id device would, within the 0.56 V that the output nfet's gate leaves at fast_hot.
+- The pfet loads are degenerated the same way. The nfet cascodes are 49 by 0.35 um at about 32 uA (0.69 mS at tt, 0.73 mS at fast_hot), because Cc into the folding node passes their own noise to the output up to the inner loop's natural frequency.
+- Common-mode control acts on the sinks' common gate. The cmc side of the common-mode pair (three 5 um units against one on vbcm, on a 36 uA tail) feeds the sinks' replica, so its noise is common to both sides and no common-mode device feeds a folding node. With the input pair cut off it can take the sinks from zero to 1.3 times their nominal current, which keeps the loop's authority (third review, F6).
+- Each cascode bias is a replica of its cascode at the same density, shifted by a drop on poly.
+
+### Noise record
+
+`make noise-record` runs benches/amp_noise.sp on the schematic at tt, slow_cold and fast_hot (silk_turn/noise_record.py, configuration sweeps/noise_record.toml). The deck is the model's amplify connection with `noise ... 1` and the operating point of every transistor. Each device's integrated contribution (1 kHz to 10 GHz at outp - outn) is assigned to one group by its instance name, and the groups must add in power to ngspice's total within 1%. They add to within 0.001% at every corner. The first drawn stage's figures come from the same bench and script run on that stage's schematic in a scratch copy of the repository.
+
+| Group, uV rms at the output | First stage, tt | First stage, fast_hot | New stage, tt | New stage, fast_hot |
+|---|---|---|---|---|
+| input pair | 184.7 | 233.2 | 102.9 | 130.1 |
+| sinks, with degeneration | 773.6 | 907.4 | 113.4 | 135.6 |
+| loads, with degeneration | 324.9 | 392.8 | 77.6 | 92.7 |
+| nfet cascodes | 260.5 | 305.2 | 156.4 | 178.7 |
+| pfet cascodes | 59.8 | 68.1 | 20.3 | 22.0 |
+| common-mode control | 191.0 | 215.9 | 0.0 | 0.0 |
+| output stage | 112.7 | 133.8 | 78.2 | 90.6 |
+| chopper (input nfets and output switches) | 97.6 | 100.5 | 102.7 | 106.8 |
+| MDAC switches, every group | 143.3 | 151.5 | 141.4 | 148.9 |
+| other (mostly the CMFB's switches) | 9.8 | 17.5 | 7.4 | 14.0 |
+| total | 942.8 | 1108.0 | 301.7 | 344.0 |
+
+| Spectrum at the output | First stage, tt | First stage, fast_hot | New stage, tt | New stage, fast_hot |
+|---|---|---|---|---|
+| 1 kHz, nV/sqrt(Hz) | 2488 | 2609 | 375 | 423 |
+| 100 kHz, nV/sqrt(Hz) | 378 | 401 | 57 | 65 |
+| 1 MHz, nV/sqrt(Hz) | 193 | 210 | 33 | 38 |
+| 10 MHz, nV/sqrt(Hz) | 136 | 155 | 26 | 31 |
+| 1 kHz to 20 MHz, uV rms | 674 | 755 | 125 | 146 |
+| 20 MHz to 10 GHz, uV rms | 661 | 813 | 275 | 312 |
+
+Against the budget's lines at fast_hot the pair, sinks and loads give 208 uV together (225 uV line), the cascodes 180 uV (173 uV line, with gm_c 1.6 times gm1 where the budget asks for twice) and the switches with the chopper 184 uV (156 uV line). These figures hold flicker, which the budget counts apart and the model weights by the chopper's signs. The chopper's output switches (about 100 uV) are now the largest switch group.
+
+| First stage, half on foldp, tt / slow_cold / fast_hot | Id (uA) | gm/Id (1/V) | Vds - Vdsat (mV) |
+|---|---|---|---|
+| input pair | 28.3 / 23.2 / 35.1 | 15.3 / 18.0 / 12.7 | 755 / 968 / 486 |
+| sinks, five fingers | 60.2 / 49.3 / 74.2 | 17.8 / 20.4 / 15.2 | 125 / 126 / 125 |
+| nfet cascode | 31.9 / 26.2 / 39.1 | 21.7 / 24.5 / 18.8 | 206 / 288 / 115 |
+| load | 31.9 / 26.2 / 39.1 | 11.2 / 12.8 / 9.6 | 159 / 43 / 203 |
+| pfet cascode | 31.9 / 26.2 / 39.1 | 14.5 / 17.0 / 12.4 | 474 / 442 / 567 |
+
+The first stage's operating point with the first drawn stage is in the same record. There the sinks carried 20.2 uA at gm/Id 17.2 against the pair's 6.4 uA at 14.6.
+
+### Design failures on the way
+
+- The first version kept a common-mode pair on the folding nodes and split each load's degeneration resistor to take its current. The split resistors put the pair's output resistance in parallel with the loads, which cost about 5 dB of DC gain, and the pair's noise stayed differential. Common-mode control moved to the sinks' common gate through their replica.
+- The cascode shifts were first computed for high_po_0p35 at 0.93 kohm per um of length. The kit gives about 1.25 kohm per um at 0.35 um width, and a 2 um wide replica sat well off its cascode in Vgs, so the nfet cascodes fell into triode and the DC gain dropped to 72 dB. The replicas are now 5 to 8 um wide at their cascode's density, and the shifts were recomputed from the kit's value.
+- The pfet cascodes' wells sit on vdd, so their sources ride about 0.25 V above the replica's shift. With the first shift the loads sat in triode at slow_cold. After a longer shift the noise record still showed them 29 to 34 mV below Vdsat at every corner, and xrpshift went from 83 to 134 um, which leaves 43 mV at slow_cold and raised core_loop's extracted DC gain from 89.3 to 90.1 dB at slow_cold and from 82.6 to 83.9 dB at fast_hot.
+- At their low Vds the sink fingers carry about 20% less than their replica, so the output common mode fell to 0.57 to 0.8 V, the common-mode pair saturated and mdac_step failed at fast_hot. The sinks went to five fingers a side and the common-mode tail to 72 um (36 uA), and the pair's 3:1 split makes up the difference.
+- Variants that did not help, in the amplify deck on the schematic at fast_hot: a capacitor on the folding node raised the cascodes' share from 209 to 267 uV, more cascode current lowered it from 209 to 166 uV, and a larger pair and Cc took the amplifier's output from 381 to 361 uV. Sinks of three 4 by 1 um fingers left the amplifier off its operating point.
+- Magic's LU.3 wants every p-diffusion within 15 um of an n-tap. The 117 um tail and the 30 um pfet cascodes broke it as drawn, so the tail is ten fingers of 11.7 um and each pfet cascode four fingers of 7.5 um.
 
 ## Controller
 
