@@ -1,7 +1,6 @@
 """Loop gain of the bias generator, cut at its control node."""
 
 import argparse
-import cmath
 import math
 import os
 import re
@@ -9,7 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .waveform import WaveformError, read_table, run_file
+from . import netlist
+from .waveform import WaveformError, read_table, run_file, unwrapped_phase
 
 CELL = "bias_gen"
 NET = "control"
@@ -26,17 +26,6 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due
 
 class CutError(ValueError):
     """A netlist in which the loop cannot be found or cut."""
-
-
-def _statements(text):
-    """Join continuation lines, keeping comments and blank lines as they are."""
-    statements = []
-    for line in text.splitlines():
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:].strip()
-        else:
-            statements.append(line)
-    return statements
 
 
 def _transistor_nodes(fields):
@@ -57,22 +46,8 @@ def cut_control(text, cell=CELL, net=NET, forward=FORWARD):
     return side, everything that drives it). Returns the text and the names of
     the transistors whose gates were moved.
     """
-    statements = _statements(text)
-    start = end = None
-    for index, line in enumerate(statements):
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if start is None and keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
-            start = index
-        elif start is not None and keyword == ".ends":
-            end = index
-            break
-    if start is None:
-        raise CutError(f"no subcircuit {cell}")
-    if end is None:
-        raise CutError(f"subcircuit {cell} has no .ends")
+    statements = netlist.statements(text)
+    start, end = netlist.subcircuit(statements, cell, CutError)
 
     header = statements[start].split()
     ports = [port.lower() for port in header[2:]]
@@ -138,13 +113,7 @@ def phase_margin(frequency, loop):
         raise WaveformError("need a loop gain at two or more frequencies")
     if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
         raise WaveformError("frequency does not increase")
-    phase, previous = [], None
-    for value in loop:
-        angle = math.degrees(cmath.phase(value))
-        if previous is not None:
-            angle += 360 * round((previous - angle) / 360)
-        phase.append(angle)
-        previous = angle
+    phase = unwrapped_phase(loop)
     magnitude = [abs(value) for value in loop]
     if magnitude[0] <= 1:
         raise WaveformError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:g} Hz is not above one")

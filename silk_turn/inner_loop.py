@@ -1,14 +1,13 @@
 """Gain margin of the residue amplifier's inner loop, through Cc and the cascode."""
 
 import argparse
-import cmath
 import math
 import os
 import sys
 from pathlib import Path
 
-from . import blocks
-from .waveform import WaveformError, read_table
+from . import blocks, netlist
+from .waveform import WaveformError, read_table, unwrapped_phase
 
 CELL = "residue_amp"
 CUT = "residue_amp_inner"
@@ -22,34 +21,6 @@ MARKER = "inner loop done"
 
 class CutError(ValueError):
     """A netlist in which the compensation capacitors cannot be found or cut."""
-
-
-def _statements(text):
-    """Join continuation lines, keeping comments and blank lines as they are."""
-    statements = []
-    for line in text.splitlines():
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:].strip()
-        else:
-            statements.append(line)
-    return statements
-
-
-def _subcircuit(statements, cell):
-    """Indices of the .subckt and .ends lines of cell."""
-    start = None
-    for index, line in enumerate(statements):
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if start is None and keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
-            start = index
-        elif start is not None and keyword == ".ends":
-            return start, index
-    if start is None:
-        raise CutError(f"no subcircuit {cell}")
-    raise CutError(f"subcircuit {cell} has no .ends")
 
 
 def _two_terminals(fields):
@@ -74,8 +45,8 @@ def cut_compensation(text, cell=CELL):
     foldp, ccp, foldn and ccn, ccp and ccn being the moved terminals. Returns
     the text and, for each output, the moved devices.
     """
-    statements = _statements(text)
-    start, end = _subcircuit(statements, cell)
+    statements = netlist.statements(text)
+    start, end = netlist.subcircuit(statements, cell, CutError)
     header = statements[start].split()
     ports = [field for field in header[2:] if "=" not in field]
     parameters = [field for field in header[2:] if "=" in field]
@@ -177,7 +148,7 @@ echo "inner loop done"
 def inner_deck(amp_loop):
     """amp_loop's connection, with its amplifier cut at both Cc and its own
     measurement replaced by the inner loop's."""
-    statements = _statements(amp_loop)
+    statements = netlist.statements(amp_loop)
     control = [index for index, line in enumerate(statements) if line.strip().lower() == ".control"]
     if not control:
         raise CutError("amp_loop has no .control block")
@@ -207,13 +178,7 @@ def crossings(frequency, loop):
         raise WaveformError("frequency does not increase")
     if any(value == 0 for value in loop):
         raise WaveformError("the loop gain is zero at some frequency")
-    phase, previous = [], None
-    for value in loop:
-        angle = math.degrees(cmath.phase(value))
-        if previous is not None:
-            angle += 360 * round((previous - angle) / 360)
-        phase.append(angle)
-        previous = angle
+    phase = unwrapped_phase(loop)
     gain = [20 * math.log10(abs(value)) for value in loop]
 
     found = []

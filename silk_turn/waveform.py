@@ -1,5 +1,6 @@
 """Reading ngspice wrdata tables."""
 
+import cmath
 import math
 import os
 import re
@@ -50,6 +51,18 @@ def read_table(path):
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise WaveformError(f"{path}: time decreases")
     return columns
+
+
+def unwrapped_phase(loop):
+    """Phase of each complex loop gain in degrees, unwrapped from the first."""
+    phase, previous = [], None
+    for value in loop:
+        angle = math.degrees(cmath.phase(value))
+        if previous is not None:
+            angle += 360 * round((previous - angle) / 360)
+        phase.append(angle)
+        previous = angle
+    return phase
 
 
 def _is_number(text):

@@ -155,7 +155,7 @@ The model bench (`python3 -m silk_turn.model_bench`, bench model) runs four deck
 
 - Capacitor ratios. One AC point at 1 MHz on cap_array alone, with each Cs bottom plate driven in phase and each Cf in quadrature while the top plates sit at 0.6 V through zero-volt sources. Each set's (Cs + Cf)/Cf and Cs/Cf are the means of both sides, and its Cs + Cf sets its kT/C.
 - Finite gain. The amplify connection of amp_loop (set A amplifying with d = 0, set B on the output, the chopper and both comparators), settled with the clock running and held by the operating-point fixture. The loop gain at 1 kHz from the series voltage injection gives the closed-loop factor T/(1 + T).
-- Amplifier noise. .noise of v(outp, outn) in the same deck, with the sparse solver, integrated from 1 kHz to 10 GHz. ngspice has no periodic noise analysis, so this is an estimate: the amplifier's noise in one static amplify connection, added to every residue as it is sampled. The kT/C of every sampling set is added on top, from its measured capacitance and the corner's temperature.
+- Amplifier noise. .noise of v(outp, outn) in the same deck, with the sparse solver, from 1 kHz to 10 GHz. The spectrum S(f) gives the covariance of the amplifier's noise between residues sampled k phases apart, R(k), the integral of S(f) cos(2 pi f k T) with T = 208.333 ns, so the low-frequency part is correlated over a conversion. Each residue takes its chopper sign (+1 for the first, -1 for the later ones) and is divided by the gain in front of it, which turns a white spectrum into a third of the power per residue and a constant into 1/512 of itself. ngspice has no periodic noise analysis, so this is an estimate from one static amplify connection. The kT/C of every sampling set is added once on top, from its measured capacitance and the corner's temperature.
 - Static error and settling. adc_core itself runs one conversion of +0.7 V with typed controller levels, so phase_gen makes every switch edge. A fit of v_final + a exp(-t/tau), from where each residue last enters a band of a tenth of its step to the sampling instant, gives the time constant, the settled value and the fraction of the step left when the next set samples. The settled value is compared with (2 r - d Vref) times the closed-loop factor, with d read from the DAC lines. The first amplification, the chopper's swap and set A's later ones each get their own static error, and set B's later ones take the swap's. At the swap the model starts the residue from the previous one turned over, because the chopper turns the amplifier's output.
 - Comparator offsets. Both comparators see one input ramped 96 mV around each threshold, 1 mV a strobe, through the 1 kohm of the input mux, with the thresholds from bias_gen's ladder. The trip point is the middle of the band in which kickback lets decisions go either way.
 
