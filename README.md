@@ -22,44 +22,48 @@ The schematic columns come from `make schematic-rows`, which runs the benches wi
 
 | Row | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|---|---|
-| dc_gain (dB) | >= 70 | 83.9 | 86.3 | 79.5 | 83.4 | 85.8 | 78.9 | amp_loop |
-| phase_margin (deg) | >= 60 | 80.1 | 80.0 | 79.5 | 79.8 | 79.7 | 79.2 | amp_loop |
-| cm_phase_margin (deg) | >= 45 | 82.1 | 81.0 | 83.0 | 80.3 | 79.6 | 81.2 | cm_loop |
-| settling (ns) | <= 150 | 93.4 | 112.3 | 75.5 | 100.0 | 120.0 | 80.9 | mdac_step |
-| static_error (mV) | <= 1.25 | 0.45 | 0.35 | 0.91 | 0.50 | 0.34 | 0.83 | mdac_step |
+| dc_gain (dB) | >= 70 | 88.0 | 89.8 | 81.6 | 88.0 | 89.8 | 81.7 | amp_loop |
+| phase_margin (deg) | >= 60 | 83.1 | 82.7 | 82.9 | 83.0 | 82.5 | 82.7 | amp_loop |
+| cm_phase_margin (deg) | >= 45 | 56.8 | 60.6 | 59.5 | 54.6 | 56.8 | 57.8 | cm_loop |
+| hold_phase_margin (deg) | >= 45 | | | | 82.4 | 82.2 | 81.8 | hold_loop |
+| inner_gain_margin (dB) | >= 10 | | | | 16.9 | 16.8 | 17.2 | inner_loop |
+| settling (ns) | <= 150 | 95.0 | 116.3 | 77.1 | 96.8 | 119.1 | 79.6 | mdac_step |
+| static_error (mV) | <= 1.25 | 0.59 | 0.31 | 0.75 | 0.54 | 0.35 | 0.63 | mdac_step |
 | bias_startup (us) | <= 10 | 1.61 | 2.43 | 1.15 | 1.61 | 2.43 | 1.15 | bias_startup |
 | bias_loop (deg) | >= 45 | 70.2 | 68.4 | 72.0 | 70.2 | 68.4 | 72.0 | bias_loop |
-| boot_stress (V) | <= 1.98 | 1.864 | 1.956 | **2.002** | 1.864 | 1.956 | **2.002** | boot_stress |
-| offset (mV, worst of 20 samples) | <= 0.78 | | | | 0.59 | 0.69 | 0.58 | mdac_offset |
+| boot_stress (V) | <= 1.98 | 1.832 | 1.940 | **1.989** | 1.832 | 1.940 | **1.989** | boot_stress |
+| offset (mV, worst of 20 samples) | <= 0.78 | | | | 0.40 | 0.39 | 0.70 | mdac_offset |
 | dc_codes_typical (LSB) | <= 2 | | | | 0 | | | adc_dc |
-| dc_codes (LSB) | <= 2 | | | | 0 | 1 | 0 | adc_dc |
-| power (uW) | <= 800 | | | | 498 | | | adc_dc |
+| dc_codes (LSB) | <= 2 | | | | 0 | 1 | 1 | adc_dc |
+| power (uW) | <= 800 | | | | 725 | | | adc_dc |
 
 The model and logic rows come from the same run. The model's figures are worst of 20 mismatch samples where the row has samples, and nominal otherwise.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| noise (uV) | <= 250 | **552** | **477** | **649** | model | model |
-| sndr (dB, worst of 20 samples) | >= 55 | 57.23 | 57.83 | 56.35 | model | model |
-| sndr_nominal (dB) | >= 55 | 57.57 | 58.34 | 56.72 | model | model |
-| sndr_stretch (dB, worst of 20) | >= 58.5, stretch | 57.23 | 57.83 | 56.35 | model | model |
-| dnl_stretch (LSB, worst of 20) | <= 0.5, stretch | 0.31 | 0.28 | 0.33 | model | model |
-| model_match (LSB) | <= 1 | 0 | 1 | 0 | model and extracted | model_match |
+| noise (uV) | <= 250 | 200 | 180 | 229 | model | model |
+| sndr (dB, worst of 20 samples) | >= 55 | 60.49 | 60.65 | 60.09 | model | model |
+| sndr_nominal (dB) | >= 55 | 60.70 | 60.81 | 60.45 | model | model |
+| sndr_stretch (dB, worst of 20) | >= 58.5, stretch | 60.49 | 60.65 | 60.09 | model | model |
+| dnl_stretch (LSB, worst of 20) | <= 0.5, stretch | 0.25 | 0.25 | 0.25 | model | model |
+| model_match (LSB) | <= 1 | 0 | 1 | 1 | model and extracted | model_match |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL and gate netlist | logic_bench |
 | logic_setup_slack, logic_hold_slack (ns) | >= 0 | 186.2, 0.148 | | | placed and routed | logic_flow |
 | logic_route | 0 | 0 | | | placed and routed | logic_flow |
 
-The noise row misses by a factor of two or more: the residue amplifier puts out 940 uV rms in its amplify connection at tt, set by its current sources against a 13 uA input pair. Three variants of its first stage are recorded in the design notes, and the row stays open in signoff/pending. The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, the power by block, the area and the error budget against the model's parameters.
+Every row of the specification is met except boot_stress at the 1.98 V corners, where the bootstrapped switches see 1.989 V against the 1.98 V that the 1.8 V devices allow. The rest is a few mV of edge coupling on nodes that the switch holds at a rail, which ideal enables leave as well. The recorded attempts are in the design notes (bootstrapped switch), and the row stays open in signoff/pending. The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, the power by block, the area and the error budget against the model's parameters.
 
-bias_startup, bias_loop and boot_stress hold no drawn block, so both columns are the same circuit. boot_stress misses its limit at fast_hot, where the phase generator's drivers overshoot their own rail (design notes); it stands open in signoff/pending. adc_dc was run only with the drawn core extracted, and its figures are from the runs after the controller's clears after reset (`signoff sim signoff/silk_turn.toml adc_dc` at tt, and the nominal runs of `make dc-mismatch`).
+CI (`.ci/run` on a clean clone, 8 cores) took 2,627 s of wall time for the run behind these figures, against the specification's 30-minute aim. The three configurations run side by side, and silk_turn's model bench (63 runs) and mdac_offset (60 runs) take most of it.
 
-The drawn core alone, in `signoff run signoff/silk_turn_core.toml` (kind analog, bench core_loop: the extracted amplifier in feedback through the extracted array), passes DRC, LVS and PEX and gives 83.4, 86.0 and 79.6 dB of DC gain at tt, slow_cold and fast_hot, with 83.5, 83.7 and 83.1 degrees at 17.7, 18.0 and 17.1 MHz on that lighter load. The layouts measure 5,278 um2 (residue_amp, 703 fF of extracted wiring) and 9,625 um2 (cap_array, 142 fF), from that run's figures.
+bias_loop and boot_stress hold no drawn block, so both columns are the same circuit. adc_dc was run only with the drawn core extracted (`signoff sim signoff/silk_turn.toml adc_dc` at tt, and the nominal runs of `make dc-mismatch`).
+
+The drawn core alone, in `signoff run signoff/silk_turn_core.toml` (kind analog, bench core_loop: the extracted amplifier in feedback through the extracted array), passes DRC, LVS and PEX and gives 88.1, 90.1 and 83.9 dB of DC gain at tt, slow_cold and fast_hot, with 86.8, 86.9 and 86.6 degrees at 18.9, 19.2 and 18.1 MHz on that lighter load. The layouts measure 10,352 um2 (residue_amp, 1,071 fF of extracted wiring) and 9,625 um2 (cap_array, 142 fF), from that run's figures.
 
 | residue_amp | cap_array |
 |---|---|
 | ![residue_amp layout](doc/residue_amp_layout.png) | ![cap_array layout](doc/cap_array_layout.png) |
 
-In the extracted run the loop crosses over at 16.5, 14.6 and 18.8 MHz at tt, slow_cold and fast_hot (amp_loop), the residue slews at 8.8, 7.1 and 11.2 V/us per side (mdac_step), and the bias current is 10.12, 8.80 and 12.04 uA (bias_startup). At the crossings of the specification's ranges (`signoff run signoff/silk_turn_crossings.toml`, extracted core) the amplifier keeps 86.9 dB and 75.9 degrees at ss with low R and C, the residue settles in 134.1 ns at ff with high R and C, and the bias current stays within 8.84 to 11.97 uA. The whole sweep, the comparator's offset over 20 samples and four mismatch samples of the converter at slow_cold and fast_hot are recorded in the design notes. Every one of those samples converts the eight inputs within 1 LSB. Every open item is listed in signoff/pending, which CI prints.
+In the extracted run the loop crosses over at 17.7, 15.7 and 20.1 MHz at tt, slow_cold and fast_hot (amp_loop), the residue slews at 9.8, 7.7 and 12.5 V/us per side (mdac_step), and the bias current is 10.12, 8.80 and 12.04 uA (bias_startup). At the crossings of the specification's ranges (`signoff run signoff/silk_turn_crossings.toml`, extracted core) the amplifier keeps 91.8 dB, 79.9 degrees and 50.2 degrees of common-mode margin at ss with low R and C, the residue settles in 129.4 ns at ff with high R and C, and the bias current stays within 8.84 to 11.97 uA. The whole sweep, the comparator's offset over 20 samples and the mismatch samples of the converter are recorded in the design notes. Every open item is listed in signoff/pending, which CI prints.
 
 ## Getting started
 
@@ -76,7 +80,7 @@ The project needs `signoff`, the sign-off tool installed on this machine. Only S
 
 | Block | File | Function |
 |---|---|---|
-| residue_amp | cells/residue_amp.spice, layout/residue_amp_layout.py | PMOS-input folded-cascode first stage, class-A second stage, Cc into the folding nodes, common-mode pair against vbcm; drawn |
+| residue_amp | cells/residue_amp.spice, layout/residue_amp_layout.py | PMOS-input folded-cascode first stage with poly-degenerated sinks and loads, class-A second stage, Cc into the folding nodes, common-mode control on the sinks' common gate; drawn |
 | cmfb | cells/cmfb.spice | switched-capacitor CMFB with two refresh sets |
 | bias_gen | cells/bias_gen.spice | Vgs/R reference with start-up plus a PTAT core seeded from it, 10 uA to the amplifier, ladder taps vcmi 0.6 V, thr_lo 0.8 V, vcm 0.9 V, thr_hi 1.0 V |
 | comparator | cells/comparator.spice | StrongARM with two input pairs and an SR latch |
@@ -107,10 +111,10 @@ adc_ctrl outputs code[9:0] with a valid pulse in P23 of each conversion. The cod
 - cells/: one block a file, hand-written SPICE
 - layout/: one klayout.db script per drawn block (GDS into build/layout), and render_png.py, which made the layout pictures in doc/
 - signoff/: silk_turn (the whole converter, kind models), silk_turn_core (the drawn core, kind analog) and silk_turn_crossings (the mended crossing cases), with the locked limits and signoff/pending
-- sweeps/: the crossings sweep behind `make crossings`, outside CI
+- sweeps/: the crossings sweep behind `make crossings` and the amplifier's noise record behind `make noise-record`, both outside CI
 - benches/: ngspice decks run by signoff, with the amplify connection that amp_loop, cm_loop and the model share in .inc files; benches/model/ holds the model bench's block decks, benches/logic/ the controller's self-checking testbench, and benches/adc_ctrl_cosim.sv wraps adc_ctrl into one input and one output vector for d_cosim
 - rtl/: controller; logic/synth.ys synthesizes it for the logic bench, and flow/adc_ctrl/ holds its OpenROAD flow configuration and constraints
-- silk_turn/: the error model (model.py) and its block simulations (blocks.py), measurement code (SNDR, DNL, INL, time constant, noise, settling time, code error), the command benches (model, model_match, bias_loop, logic_bench, logic_flow), the area estimate and the datasheet's plots
+- silk_turn/: the error model (model.py) and its block simulations (blocks.py), measurement code (SNDR, DNL, INL, time constant, noise, settling time, code error), the command benches (model, model_match, bias_loop, inner_loop, logic_bench, logic_flow), the noise record, the area estimate and the datasheet's plots
 - doc/datasheet.md: the datasheet
 - tests/: pytest suite, test inputs in tests/cases/, the planted faults in tests/faults/
 - doc/design_review.rst and doc/design_notes.md: review table and design failures

@@ -144,7 +144,7 @@ Comparator offset over 20 fixed-seed mismatch samples (`make comparator-bench`, 
 
 The sigma stays under the plan's 15 mV at every corner, and three sigma (35 mV) is inside the 45 mV share of the redundancy.
 
-The whole converter with the drawn amplifier and capacitor array extracted converts the eight DC inputs with four fixed-seed mismatch samples at slow_cold and fast_hot (`make dc-mismatch`, bench adc_dc). Before the clears after reset (first conversion, above), sample 4 at fast_hot lost 3 LSB and sample 3 lost 2 LSB at -0.7812 V, and every nominal run lost 1 LSB there. With them, the table gives the worst code error and every input that missed its ideal code.
+With the first drawn stage, the whole converter with the drawn amplifier and capacitor array extracted converts the eight DC inputs with four fixed-seed mismatch samples at slow_cold and fast_hot (`make dc-mismatch`, bench adc_dc). Before the clears after reset (first conversion, above), sample 4 at fast_hot lost 3 LSB and sample 3 lost 2 LSB at -0.7812 V, and every nominal run lost 1 LSB there. With them, the table gives the worst code error and every input that missed its ideal code.
 
 | Corner | Run | Worst (LSB) | Inputs off their ideal code (V: LSB) | Power (uW) |
 |---|---|---|---|---|
@@ -160,6 +160,8 @@ The whole converter with the drawn amplifier and capacitor array extracted conve
 | fast_hot | sample 4 | 0 | | 732 |
 
 Every run is within the specification's 2 LSB. The nominal run at tt gives 0 LSB and 498 uW (`signoff sim signoff/silk_turn.toml adc_dc --corner tt`).
+
+With the low-noise first stage, the tt part of `make dc-mismatch` (`signoff sim signoff/silk_turn.toml adc_dc --corner tt --samples 4`, extracted core) gives every one of the eight codes equal to its ideal code in the nominal run and in all four samples, at 725.5 uW nominal and 701.9, 722.0, 745.8 and 763.6 uW in samples 1 to 4. slow_cold and fast_hot were not rerun with this stage.
 
 ## Benches
 
@@ -260,14 +262,29 @@ Against the budget's lines at fast_hot the pair, sinks and loads give 208 uV tog
 
 The first stage's operating point with the first drawn stage is in the same record. There the sinks carried 20.2 uA at gm/Id 17.2 against the pair's 6.4 uA at 14.6.
 
+### Against the design targets
+
+The CI run named in the README gives, with the core extracted:
+
+| Target | Figure | Met |
+|---|---|---|
+| noise at most 237 uV at every corner | 200, 180 and 229 uV at tt, slow_cold and fast_hot (model) | yes |
+| settling at most 135 ns at every corner and at ff with high R and C | 96.8, 119.1 and 79.6 ns, and 129.4 ns at that crossing | yes |
+| phase margin 65 to 80 degrees | 83.0, 82.5 and 82.7 degrees | no, up to 3 degrees above |
+| DC gain at least 76 dB | 88.0, 89.8 and 81.7 dB | yes |
+| power at most 756 uW at tt | 725 uW | yes, so the amplifier is not powered down in track |
+
+The phase margin is above its range because the output stage's pole lies far above the 16 to 20 MHz crossover. Settling meets its target with it, so the margin was left as it is. The common-mode loop now passes through the sinks' replica and their common gate. Its phase margin is 54.6 to 57.8 degrees over the corners and 50.2 degrees at ss with low R and C, against about 80 degrees with the first drawn stage, and it still meets its 45 degrees. At fast_hot the converter draws 996 uW, which the specification's power row, stated at tt, does not hold.
+
 ### Design failures on the way
 
 - The first version kept a common-mode pair on the folding nodes and split each load's degeneration resistor to take its current. The split resistors put the pair's output resistance in parallel with the loads, which cost about 5 dB of DC gain, and the pair's noise stayed differential. Common-mode control moved to the sinks' common gate through their replica.
 - The cascode shifts were first computed for high_po_0p35 at 0.93 kohm per um of length. The kit gives about 1.25 kohm per um at 0.35 um width, and a 2 um wide replica sat well off its cascode in Vgs, so the nfet cascodes fell into triode and the DC gain dropped to 72 dB. The replicas are now 5 to 8 um wide at their cascode's density, and the shifts were recomputed from the kit's value.
 - The pfet cascodes' wells sit on vdd, so their sources ride about 0.25 V above the replica's shift. With the first shift the loads sat in triode at slow_cold. After a longer shift the noise record still showed them 29 to 34 mV below Vdsat at every corner, and xrpshift went from 83 to 134 um, which leaves 43 mV at slow_cold and raised core_loop's extracted DC gain from 89.3 to 90.1 dB at slow_cold and from 82.6 to 83.9 dB at fast_hot.
 - At their low Vds the sink fingers carry about 20% less than their replica, so the output common mode fell to 0.57 to 0.8 V, the common-mode pair saturated and mdac_step failed at fast_hot. The sinks went to five fingers a side and the common-mode tail to 72 um (36 uA), and the pair's 3:1 split makes up the difference.
-- Variants that did not help, in the amplify deck on the schematic at fast_hot: a capacitor on the folding node raised the cascodes' share from 209 to 267 uV, more cascode current lowered it from 209 to 166 uV, and a larger pair and Cc took the amplifier's output from 381 to 361 uV. Sinks of three 4 by 1 um fingers left the amplifier off its operating point.
+- Other variants, in the amplify deck on the schematic at fast_hot: a capacitor on the folding node raised the cascodes' share from 209 to 267 uV, more cascode current lowered it from 209 to 166 uV, and a larger pair and Cc took the amplifier's output from 381 to 361 uV. Sinks of three 4 by 1 um fingers left the amplifier off its operating point.
 - Magic's LU.3 wants every p-diffusion within 15 um of an n-tap. The 117 um tail and the 30 um pfet cascodes broke it as drawn, so the tail is ten fingers of 11.7 um and each pfet cascode four fingers of 7.5 um.
+- The planted fault tests/faults/chopper_switch_length.patch (the chopper's straight nfets at l = 15 um) no longer took the model's SNDR below 55 dB with this stage. Under the fault the model gave 58.5, 57.1 and 58.1 dB at tt, slow_cold and fast_hot, with 445, 589 and 497 uV of input-referred noise (CI's fault run). The fault now names the row noise, which it fails at every corner.
 
 ## Controller
 
