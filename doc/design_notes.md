@@ -64,6 +64,8 @@ phase_gen now drives the bootstrapped switches' lines through phase_gen_driver w
 
 ## Residue amplifier
 
+This section and the one on the common-mode pair's authority record the first drawn stage. The low-noise first stage that replaced it is described further down.
+
 - A pfet at 0.5 um or longer needs 1.0 to 1.1 V of Vsg at slow_cold, which leaves no room for a tail at 1.62 V. The input pair is 0.15 um long in weak inversion (Vsg about 0.69 V).
 - Mirrors between devices of 5 and 10 um width differed by about 12%, most likely from different model bins. Current-setting devices are 7 um or wider, and the common-mode pair uses one 5 um device for each of its halves.
 - With a common-mode pair of 7 uA the loop could not pull the outputs down once a high summing-node common mode had cut the input pair off, and amp_loop's settling transient latched at the rail at slow_cold. The pair now carries 20 uA, more than the input pair gives each folding node, and vbcm comes from a wide diode near 0.6 V so that the pair keeps its headroom at 1.62 V.
