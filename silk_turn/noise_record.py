@@ -12,6 +12,7 @@ import numpy as np
 
 from .metrics import MetricsError, integrated_noise
 from .spice_output import SpiceOutputError, read_noise
+from .waveform import NUMBER
 
 CONFIG = Path("sweeps/noise_record.toml")
 BENCH = "amp_noise"
@@ -29,8 +30,6 @@ SPECTRUM_AGREEMENT = 0.02       # the spectrum's integral against the same total
 PARTS_AGREEMENT = 1e-4          # an element against its own parts, in power
 SHOWN_WIDTH = 21                # show cuts device names to this many characters
 
-# print writes every value with a mantissa and an exponent of two digits or more
-PRINTED = re.compile(r"^[-+]?\d+\.\d+e[-+]\d{2,}$", re.IGNORECASE)
 SHOWN = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?$", re.IGNORECASE)
 QUANTITIES = ("id", "gm", "gds", "vds", "vgs", "vth", "vdsat")
 
@@ -106,7 +105,7 @@ def read_contributions(path):
     printed = {}
     for number, line in lines:
         name, equals, field = (text.strip() for text in line.partition("="))
-        if not equals or not name or " " in name or not PRINTED.match(field):
+        if not equals or not name or " " in name or not NUMBER.match(field):
             raise NoiseRecordError(f"{path}:{number}: '{line}' is not a line 'name = value'")
         if name in printed:
             raise NoiseRecordError(f"{path}:{number}: {name} is printed twice")
