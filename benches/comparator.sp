@@ -1,6 +1,6 @@
 comparator decision time, decisions, kickback, energy and trip points
 
-.param tev=4n search=0 side=1 xsearch=0 trip_hi=0 trip_lo=0
+.param tev=4n search=0 side=1 xsearch=0 trip_hi=0 trip_lo=0 incm=0.9
 
 * SUPPLIES
 vdut vdd 0 {vdd}
@@ -37,8 +37,8 @@ vcase cased 0 pwl(
 * trip point search holds the input at one threshold plus xsearch
 vsearch searchd 0 {side*0.2 + xsearch}
 bdiff diff 0 v = {search} > 0.5 ? v(searchd) : v(cased)
-binp inp_src 0 v = 0.9 + v(diff)/2
-binn inn_src 0 v = 0.9 - v(diff)/2
+binp inp_src 0 v = {incm} + v(diff)/2
+binn inn_src 0 v = {incm} - v(diff)/2
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 cw_inp inp 0 10f
@@ -69,50 +69,66 @@ let supply = @vdut[dc]
 let half = supply/2
 
 * TRIP POINTS
-* binary search of each threshold from 64 mV down to 0.25 mV, one strobe per run
+* binary search of each threshold over +-512 mV down to 0.25 mV, one strobe per run
 * loop vectors live in the const plot, so every search run is destroyed after it is read
+* The second pass holds the input 95 mV under the thresholds' common mode,
+* the lowest that the residue has reached at a strobe in the converter (design
+* notes, comparator), because the trip points move with that difference.
 setplot const
 alterparam search = 1
-foreach which 1 -1
-  let x = 0
-  let step = 0.064
-  let n = 0
-  while n lt 9
-    alterparam side = $which
-    alterparam xsearch = $&x
-    reset
-    save hi_outp lo_outp
-    tran 10p 40n 0 20p
-    set searchplot = $curplot
-    let last = length(time) - 1
-    if $which gt 0
-      let level = hi_outp[last]
+foreach cm 0.9 0.805
+  alterparam incm = $cm
+  foreach which 1 -1
+    let x = 0
+    let step = 0.256
+    let n = 0
+    while n lt 11
+      alterparam side = $which
+      alterparam xsearch = $&x
+      reset
+      save hi_outp lo_outp
+      tran 10p 40n 0 20p
+      set searchplot = $curplot
+      let last = length(time) - 1
+      if $which gt 0
+        let level = hi_outp[last]
+      else
+        let level = lo_outp[last]
+      end
+      set up = 0
+      if level gt half
+        set up = 1
+      end
+      setplot const
+      destroy $searchplot
+      if $up eq 1
+        let x = x - step
+      else
+        let x = x + step
+      end
+      let step = step/2
+      let n = n + 1
+    end
+    let offset_mv = 1e3*x
+    let trip_mv = 1e3*(x + $which*0.2)
+    if $cm eq 0.9
+      if $which gt 0
+        set fig_offset_hi = $&offset_mv
+        alterparam trip_hi = $&x
+      else
+        set fig_offset_lo = $&offset_mv
+        alterparam trip_lo = $&x
+      end
     else
-      let level = lo_outp[last]
+      if $which gt 0
+        set fig_trip_hi_residue = $&trip_mv
+      else
+        set fig_trip_lo_residue = $&trip_mv
+      end
     end
-    set up = 0
-    if level gt half
-      set up = 1
-    end
-    setplot const
-    destroy $searchplot
-    if $up eq 1
-      let x = x - step
-    else
-      let x = x + step
-    end
-    let step = step/2
-    let n = n + 1
-  end
-  let offset_mv = 1e3*x
-  if $which gt 0
-    set fig_offset_hi = $&offset_mv
-    alterparam trip_hi = $&x
-  else
-    set fig_offset_lo = $&offset_mv
-    alterparam trip_lo = $&x
   end
 end
+alterparam incm = 0.9
 alterparam search = 0
 reset
 
@@ -221,6 +237,8 @@ echo "kickback_diff_mv = $fig_kick_diff"
 echo "threshold_kick_mv = $fig_kick_thr"
 echo "offset_hi_mv = $fig_offset_hi"
 echo "offset_lo_mv = $fig_offset_lo"
+echo "trip_hi_residue_cm_mv = $fig_trip_hi_residue"
+echo "trip_lo_residue_cm_mv = $fig_trip_lo_residue"
 .endc
 
 .end
