@@ -3,7 +3,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 
-.PHONY: all rtl layout demo test pytest signoff lock datasheet area logic-flow gate-dc cputime dc-mismatch crossings schematic-rows tgate-sweep comparator-bench power-split design-benches noise-record clean
+.PHONY: all rtl layout demo test pytest signoff lock datasheet area logic-flow gate-dc cputime dc-mismatch crossings dc-crossings schematic-rows tgate-sweep comparator-bench power-split design-benches noise-record clean
 
 all: rtl layout
 
@@ -93,6 +93,10 @@ schematic-rows: rtl layout
 
 crossings: rtl layout
 	signoff sim sweeps/crossings.toml amp_loop cm_loop mdac_step mdac_offset bias_startup bias_loop comparator boot_ron boot_stress phase_order --out $(BUILD)/crossings
+
+# adc_dc at the twelve crossings of process, supply and temperature
+dc-crossings: rtl layout
+	signoff sim sweeps/dc_crossings.toml adc_dc --out $(BUILD)/dc_crossings
 
 tgate-sweep:
 	signoff sim $(CONFIG) tgate_ron --corner slow_cold

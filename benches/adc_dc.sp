@@ -64,7 +64,7 @@ acode [dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [valid_o code9 code8 code
 
 .save v(vinp_src) v(vinn_src) v(mux) v(valid_o) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) i(vdd) i(vsrefp) i(vsrefn) v(refp) v(refn)
-+ v(xcore.outp) v(xcore.outn)
++ v(xcore.outp) v(xcore.outn) v(xcore.cinp) v(xcore.cinn) v(xcore.thr_hi) v(xcore.thr_lo) v(xcore.cmp_clk)
 
 .options klu
 .tran 0.5n {t1+96*tper+50n} 0 5n
@@ -96,5 +96,25 @@ meas tran supply_w avg psupply from=5616.667n to=40616.667n
 meas tran reference_w avg preference from=5616.667n to=40616.667n
 let power = (supply_w + reference_w) * 1e6
 echo "power_uw = $&power"
+
+* COMMON MODE AT THE STROBES
+* The comparators' trip points move by twice the distance between the
+* common mode of their inputs and that of their thresholds. The largest
+* distance is taken over the strobes whose decisions the controller keeps,
+* at the ends of P12 to P21, after the first conversion.
+let strobe_cm = (v(xcore.cinp) + v(xcore.cinn) - v(xcore.thr_hi) - v(xcore.thr_lo))/2
+let strobe = v(xcore.cmp_clk)
+let half = v(vdd)[0]/2
+set half = "$&half"
+linearize strobe_cm strobe
+let last = length(time) - 1
+let phase = (time[1,last] - 616.6667n)/208.3333n
+let step = phase - 24*floor(phase/24)
+let kept = (step ge 12) * (step lt 22) * (phase gt 24)
+let rising = kept * (strobe[1,last] gt $half) * (strobe[0,last-1] le $half)
+let strobes = mean(rising)*length(rising)
+let strobe_cm_mv = 1e3*vecmax(rising*abs(strobe_cm[1,last]))
+echo "strobes = $&strobes"
+echo "strobe_cm_mv = $&strobe_cm_mv"
 .endc
 .end

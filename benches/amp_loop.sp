@@ -23,6 +23,11 @@ iinjp 0 fwdp dc 0 ac 0
 .include $ROOT/benches/amplify_settle.inc
 
 .control
+* OUTPUT COMMON MODE
+* from the clocked transient at the end of ph1, against vcm
+let cm_offset = 1e3*(($outp_tr + $outn_tr)/2 - v(vcm))
+echo "output_cm_mv = $&cm_offset"
+
 * VOLTAGE INJECTION
 alter @vinjn[acmag] = 0.5
 alter @vinjp[acmag] = 0.5

@@ -150,7 +150,7 @@ pair_columns, pair_gates = centroid_pair(16, "foldp", "foldn", "inp", "inn")
 
 ROWS = [
     ("n", "vss", ISLAND_GAP, [
-        Island("n", 1000, 8000, ["vbcm", "vss"], ["vbcm"]),
+        Island("n", 1000, 8000, ["vbcm", "vss", "vbcm", "vss"], ["vbcm"] * 3),
         Island("n", 1000, 6000, ["vbpc", "vss"], ["ibias"]),
         Island("n", 1000, 10000, ["vbp", "vss"], ["ibias"]),
         Island("n", 1000, 10000, ["vss", "ibias"], ["ibias"]),
@@ -158,6 +158,7 @@ ROWS = [
         Island("n", 1000, 8750, ["vbl", "vss", "vbl"], ["ibias"] * 2),
         Island("n", 350, 7000, ["nshift", "vbnc"], ["vbnc"]),
         Island("n", 500, 8000, ["srefdeg", "vsink"], ["vsink"]),
+        Island("n", 500, 8000, ["baldeg", "vbal"], ["vbal"]),
     ]),
     ("n", "vss", ISLAND_GAP, [
         Island("n", 500, 8000, alternate(5, "foldp", "sinkdegp")[:6], ["vsink"] * 5),
@@ -177,7 +178,7 @@ ROWS = [
         Island("p", 1000, 11700, alternate(10, "vdd", "tail"), ["vbp"] * 10),
         Island("p", 1000, 4000, ["vdd", "vbcm"], ["vbp"]),
         Island("p", 500, 10000, ["vbpo", "vdd", "vbpo"], ["vbpo"] * 2),
-        Island("p", 1000, 12000, alternate(6, "vdd", "tailc"), ["vbp"] * 6),
+        Island("p", 1000, 12800, alternate(5, "vdd", "tailc"), ["vbp"] * 5),
         Island("p", 500, 10000, ["lrefdeg", "vbl"], ["vbl"]),
         Island("p", 500, 10000, ["topp", "loaddegp", "topp"], ["vbl"] * 2),
         Island("p", 500, 10000, ["topn", "loaddegn", "topn"], ["vbl"] * 2),
@@ -191,8 +192,8 @@ ROWS = [
     ]),
     ("p", None, 4000, [
         Island("p", 150, 10500, pair_columns, pair_gates, dummies=True),
-        Island("p", 150, 5000, ["vsink", "tailc", "vsink", "tailc", "vss"],
-               ["cmc", "cmc", "cmc", "vbcm"], dummies=True),
+        Island("p", 150, 5000, ["vsink", "tailc", "vbal", "tailc", "vsink", "tailc", "vbal", "tailc", "vsink"],
+               ["cmc", "vbcm", "vbcm", "cmc", "cmc", "vbcm", "vbcm", "cmc"], dummies=True),
     ]),
 ]
 WELL_TAPS = ["tail", "tailc"]  # one well each in the last row
@@ -276,6 +277,7 @@ RESISTORS = [
     ("vbpc", "pdiode", 4, 134000),
     ("nshift", "vss", 4, 77000),
     ("srefdeg", "vss", 1, 11250),
+    ("baldeg", "vss", 1, 11250),
     ("vdd", "lrefdeg", 1, 12600),
     ("sinkdegp", "vss", 1, 2250),
     ("sinkdegn", "vss", 1, 2250),

@@ -45,7 +45,7 @@ GROUPS = (
     ("loads", "xamp", r"xpload[pn]|xrload[pn]"),
     ("nfet cascodes", "xamp", r"xncas[pn]"),
     ("pfet cascodes", "xamp", r"xpcas[pn]"),
-    ("common-mode control", "xamp", r"xptailc|xpcm[ab]\d*[pn]?|xnsref|xrsref|xpvbcm|xnvbcm"),
+    ("common-mode control", "xamp", r"xptailc|xpcm[ab]\d*[pn]?|xnsref|xrsref|xnbal|xrbal|xpvbcm|xnvbcm\d*"),
     ("output stage", "xamp", r"xnout[pn]|xpout[pn]"),
     ("bias", "xamp", r"xnbias|xn?pref|xn?prefo|xnlref|xplref|xrlref|xpncas|xncas|xrnshift|xnpcas|xrpshift|xpcas"),
     ("chopper input nfets", "xchop", r"xi[sx][pn]"),
