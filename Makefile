@@ -94,8 +94,9 @@ schematic-rows: rtl layout
 crossings: rtl layout
 	signoff sim sweeps/crossings.toml amp_loop cm_loop mdac_step mdac_offset bias_startup bias_loop comparator boot_ron boot_stress phase_order --out $(BUILD)/crossings
 
-# adc_dc at the twelve crossings of process, supply and temperature
+# amp_loop and adc_dc at the twelve crossings of process, supply and temperature
 dc-crossings: rtl layout
+	signoff sim sweeps/dc_crossings.toml amp_loop --out $(BUILD)/dc_crossings_amp
 	signoff sim sweeps/dc_crossings.toml adc_dc --out $(BUILD)/dc_crossings
 
 tgate-sweep:

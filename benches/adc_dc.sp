@@ -99,21 +99,22 @@ echo "power_uw = $&power"
 
 * COMMON MODE AT THE STROBES
 * The comparators' trip points move by twice the distance between the
-* common mode of their inputs and that of their thresholds. The largest
-* distance is taken over the strobes whose decisions the controller keeps,
-* at the ends of P12 to P21, after the first conversion.
+* common mode of their inputs and that of their thresholds. The distance is
+* read 1 ns before each strobe rises, ahead of the comparators' own kickback,
+* and its largest value is taken over the strobes whose decisions the
+* controller keeps, at the ends of P12 to P21, after the first conversion.
 let strobe_cm = (v(xcore.cinp) + v(xcore.cinn) - v(xcore.thr_hi) - v(xcore.thr_lo))/2
 let strobe = v(xcore.cmp_clk)
 let half = v(vdd)[0]/2
 set half = "$&half"
 linearize strobe_cm strobe
 let last = length(time) - 1
-let phase = (time[1,last] - 616.6667n)/208.3333n
+let phase = (time[2,last] - 616.6667n)/208.3333n
 let step = phase - 24*floor(phase/24)
 let kept = (step ge 12) * (step lt 22) * (phase gt 24)
-let rising = kept * (strobe[1,last] gt $half) * (strobe[0,last-1] le $half)
+let rising = kept * (strobe[2,last] gt $half) * (strobe[1,last-1] le $half)
 let strobes = mean(rising)*length(rising)
-let strobe_cm_mv = 1e3*vecmax(rising*abs(strobe_cm[1,last]))
+let strobe_cm_mv = 1e3*vecmax(rising*abs(strobe_cm[0,last-2]))
 echo "strobes = $&strobes"
 echo "strobe_cm_mv = $&strobe_cm_mv"
 .endc
