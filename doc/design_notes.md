@@ -25,6 +25,7 @@ The R_on sweep (`make tgate-sweep`, bench tgate_ron) shows a dead zone at slow_c
 - With a separate tail for each input pair, each tail node floated during precharge to a level set by earlier inputs and unbalanced the pairs. One shared tail removed the history dependence.
 - A fast tail (w = 1.5 um, l = 0.15 um) let the common-mode kickback through 1 kohm lower the signal pair's gm against the decoupled threshold pair, an offset of 9 to 19 mV with errors at fast_hot. A weaker tail (w = 0.42 um, l = 0.6 um) brought the systematic offset under 2 mV at every corner, for about 1 ns more decision time.
 - With 2/0.4 um input devices the offset sigma over 20 samples was 14.1 mV, at the plan's 15 mV limit. 2.8/0.5 um devices give 10.2 mV.
+- The weak tail leaves the four input devices in weak inversion while the comparator decides, where their currents add as exponentials. The trip point then moves by twice the distance between the input's common mode and the thresholds' (the residue's common mode, below). With the thresholds at 1.0 and 0.8 V, a scratch sweep of the input common mode gave +-560, +-439, +-318, +-199 and +-98 mV at 0.72, 0.78, 0.84, 0.90 and 0.96 V, within 14 mV of each other at tt, ss with 1.62 V and -20 C and ff at both supplies. The bench comparator searches the trip points again with the input at 0.805 V: +-388 mV at tt and +-393 mV at ff, low R and C, 1.62 V, -20 C.
 
 ## Common mode of the summing nodes
 
@@ -91,6 +92,34 @@ mdac_step now runs adc_core itself, driven by the controller's levels, through t
 - Delaying only the amplifying set's DAC and Cf release cured P15 but moved the error to P14 (1.7 to 1.9 mV, in proportion to r1), because the comparators' kickback and the sampling set's bottom-plate release still hit the closed loop at the instant it opened.
 - phase_gen now releases in three steps. The sampling set's top plate opens on the early phase, the amplifying set's top plates and the chopper on the late phase, and the amplifying set's DAC and Cf, the sampling set's bottom plates and the comparator input mux five slow stages later (phNx). The strobe moved from the early phases to the late ones, so the comparators fire after both top plates have opened and before the mux moves. The worst static error is 0.52 mV at tt, 0.35 mV at slow_cold and 1.03 mV at fast_hot (schematic, mdac_step), and the project row static_error holds it to 1.25 mV at every corner. phase_order checks the new order at every corner.
 - The old mdac_step strobed its comparators 6 ns before each phase ended and left set A's residue sampling off, which is where the earlier d = +1 and -1 errors of 1.4 to 3.9 mV and the light load in the swap came from.
+
+## Residue common mode at the comparators
+
+adc_dc at ff with low R and C, 1.62 V and -20 C, a crossing that no bench ran before, converted +0.1289 V to 591 against 594 and five more inputs 1 LSB off, 3 LSB in all (extracted core, `signoff sim signoff/silk_turn_crossings.toml adc_dc`). The amplifier's output common mode sat 62 mV under vcm there, and the residue up to 90 mV under the thresholds' common mode at the kept strobes (0.805 V at the lowest, read 1 ns before the strobe in a scratch copy of adc_dc that saved the comparators' inputs and thresholds). The comparators' trip points follow that distance at twice its size (comparator, above), so a residue near +-0.4 V got d = 0 and the next one left the range.
+
+- The common-mode pair drained its vbcm unit to ground and its three cmc units into the sinks' replica, about 0.9 V apart in drain voltage. DIBL of the 0.15 um devices set their split at cmc = vbcm (19.3 uA in the vbcm unit against 5.1 uA in each cmc unit at tt, schematic), and the split moved with process and temperature. The settled output common mode in amp_loop (extracted core, amp_loop of a scratch configuration at the twelve crossings) ran from -63 mV at ff, -20 C to +49 mV at ss, 85 C, where the CMFB's budget is 10 mV. The split that balances the folding nodes moves by only about 1% between ff at -20 C, tt and ss at 85 C.
+- The pair now has four 5 um units a side, and its vbcm half drains into a copy of the sinks' replica (8 by 0.5 um on 11.25 um of poly), so both halves see the same drain voltage and split the tail evenly at cmc = vbcm at every corner. The tail is 64 um, 31 uA at tt, twice the replica current that balances the folding nodes. vbcm comes from three diode fingers instead of one (0.49 to 0.59 V), which gives the tail 140 mV at ss, 1.62 V, -20 C, where it had 85 mV (L6 of the low-noise stage's review). A first try with the one-finger diode left -11 mV there (schematic).
+- The output common mode is now -3.4 to +5.8 mV over the twelve crossings (extracted core, `make dc-crossings`), and the common-mode loop's margin rose to 58.0, 60.2 and 63.8 degrees at tt, slow_cold and fast_hot. amp_loop prints output_cm_mv, which the project row output_cm holds to +-10 mV at every corner and at two crossings. adc_dc prints strobe_cm_mv, the largest distance between the comparators' input and threshold common modes at the kept strobes. At the failing crossing it is 12.8 mV (-89.6 mV before, both from the scratch copy's saved waveforms), and adc_dc converts all eight inputs exactly, a row of silk_turn_crossings from now on.
+- The strobe figure was first read on the first point after the strobe rose, where the comparators' own kickback had already pulled their inputs down by up to 100 mV. It is read 1 ns before the strobe.
+
+`make dc-crossings` ran adc_dc once at each crossing of 1.62 and 1.98 V with -20 and 85 C at ss (high R and C), tt and ff (low R and C), with the core extracted. The eight inputs are adc_dc's, whose ideal codes are 12, 1007, 192, 845, 344, 594, 499 and 727.
+
+| Crossing | Codes | Worst (LSB) | Power (uW) |
+|---|---|---|---|
+| ss, high R and C, 1.62 V, -20 C | 12, 1007, 192, **844**, **345**, 594, **500**, 727 | 1 | 534 |
+| ss, high R and C, 1.62 V, 85 C | 12, 1007, 192, 845, 344, 594, 499, 727 | 0 | 600 |
+| ss, high R and C, 1.98 V, -20 C | 12, 1007, 192, 845, 344, 594, 499, 727 | 0 | 716 |
+| ss, high R and C, 1.98 V, 85 C | 12, 1007, 192, 845, 344, 594, 499, 727 | 0 | 789 |
+| tt, 1.62 V, -20 C | 12, 1007, 192, 845, 344, 594, **500**, 727 | 1 | 584 |
+| tt, 1.62 V, 85 C | 12, 1007, 192, 845, 344, 594, 499, 727 | 0 | 658 |
+| tt, 1.98 V, -20 C | 12, 1007, 192, 845, 344, 594, 499, 727 | 0 | 781 |
+| tt, 1.98 V, 85 C | 12, 1007, 192, 845, 344, 594, 499, 727 | 0 | 865 |
+| ff, low R and C, 1.62 V, -20 C | 12, 1007, 192, 845, 344, 594, 499, 727 | 0 | 658 |
+| ff, low R and C, 1.62 V, 85 C | 12, 1007, 192, 845, 344, 594, 499, 727 | 0 | 746 |
+| ff, low R and C, 1.98 V, -20 C | 12, 1007, 192, 845, 344, 594, 499, 727 | 0 | 878 |
+| ff, low R and C, 1.98 V, 85 C | 12, 1007, 192, 845, 344, 594, 499, 727 | 0 | 985 |
+
+Codes off their ideal value are in bold. Every crossing is within the specification's 2 LSB. ss at 1.62 V and -20 C is slow_cold.
 
 ## Common-mode pair authority
 
