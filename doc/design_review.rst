@@ -196,7 +196,7 @@ The fourth review reread the model and the amplifier's noise with the first draw
      - From P23 to P12 the amplifier holds set B cleared at a feedback factor near 0.9 on a light load, and no bench measured that loop.
      - major
      - hold_loop runs the hold connection with amp_loop's injection. The first drawn stage gave 79.9, 80.1 and 78.7 degrees at tt, slow_cold and fast_hot (schematic).
-     - Project row hold_phase_margin, at least 45 degrees at every corner: 82.4, 82.2 and 81.8 degrees at tt, slow_cold and fast_hot (extracted).
+     - Project row hold_phase_margin, at least 45 degrees at every corner: 82.5, 82.2 and 81.8 degrees at tt, slow_cold and fast_hot (extracted).
    * - N3
      - The model added the amplifier's noise as independent from residue to residue, while its low-frequency part is correlated over a conversion and the chopper's signs cancel most of it.
      - major
@@ -235,10 +235,28 @@ The fourth review reread the model and the amplifier's noise with the first draw
    * - NB5
      - The amplifier's current did not fit 360 uA once Cc was corrected.
      - major
-     - Amplifier budget of 380 uA within 756 uW at tt. The converter draws 725 uW at tt, so the amplifier is not powered down during track.
-     - Locked row power at tt, and settling at slow_cold and at ff with high R and C (119.1 ns at slow_cold and 129.4 ns at ff with high R and C, extracted).
+     - Amplifier budget of 380 uA within 756 uW at tt. The converter draws 718 uW at tt, so the amplifier is not powered down during track.
+     - Locked row power at tt, and settling at slow_cold and at ff with high R and C (118.1 ns at slow_cold and 128.2 ns at ff with high R and C, extracted).
    * - NB6
      - The switches in the amplify connection put out 169 uV at the output and no line held them.
      - major
      - A switch line of 90 uV at the input. The switches and chopper give 184 uV at the output at fast_hot against the 156 uV line, with the chopper's output switches the largest group at about 100 uV. The total meets its target, and the switches were not changed.
      - Noise record, one group per switch kind.
+
+Converter at a crossing
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - adc_dc at ff, low R and C, 1.62 V, -20 C: 3 LSB, residue 92 mV under the thresholds' common mode.
+     - major
+     - Common-mode pair balanced on identical replica drains.
+     - Crossing row dc_codes; row output_cm; make dc-crossings.

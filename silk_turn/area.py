@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 
 # the drawn blocks and what their layouts measure (silk_turn_core's figures)
-DRAWN = {"residue_amp": 10352.0, "cap_array": 9625.0}
+DRAWN = {"residue_amp": 10656.0, "cap_array": 9625.0}
 UNDRAWN = {"bias_gen": 1, "cmfb": 1, "comparator": 2, "chopper": 1, "mdac_switches": 1, "phase_gen": 1}
 PASSIVE_SPREAD = 1.5   # a lone MIM or a folded poly resistor with its spacing
 TRANSISTORS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")

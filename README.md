@@ -22,48 +22,51 @@ The schematic columns come from `make schematic-rows`, which runs the benches wi
 
 | Row | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|---|---|
-| dc_gain (dB) | >= 70 | 88.0 | 89.8 | 81.6 | 88.0 | 89.8 | 81.7 | amp_loop |
-| phase_margin (deg) | >= 60 | 83.1 | 82.7 | 82.9 | 83.0 | 82.5 | 82.7 | amp_loop |
-| cm_phase_margin (deg) | >= 45 | 56.8 | 60.6 | 59.5 | 54.6 | 56.8 | 57.8 | cm_loop |
-| hold_phase_margin (deg) | >= 45 | | | | 82.4 | 82.2 | 81.8 | hold_loop |
+| dc_gain (dB) | >= 70 | 88.0 | 89.8 | 81.7 | 88.0 | 89.8 | 81.8 | amp_loop |
+| phase_margin (deg) | >= 60 | 83.1 | 82.7 | 82.8 | 83.0 | 82.5 | 82.7 | amp_loop |
+| cm_phase_margin (deg) | >= 45 | 60.5 | 64.0 | 65.2 | 58.0 | 60.2 | 63.8 | cm_loop |
+| output_cm (mV) | -10 to +10 | 1.9 | -4.0 | 7.1 | 1.9 | -3.4 | 5.8 | amp_loop |
+| hold_phase_margin (deg) | >= 45 | | | | 82.5 | 82.2 | 81.8 | hold_loop |
 | inner_gain_margin (dB) | >= 10 | | | | 16.9 | 16.8 | 17.2 | inner_loop |
-| settling (ns) | <= 150 | 95.0 | 116.3 | 77.1 | 96.8 | 119.1 | 79.6 | mdac_step |
-| static_error (mV) | <= 1.25 | 0.59 | 0.31 | 0.75 | 0.54 | 0.35 | 0.63 | mdac_step |
+| settling (ns) | <= 150 | 94.0 | 116.6 | 76.0 | 97.1 | 118.1 | 79.2 | mdac_step |
+| static_error (mV) | <= 1.25 | 0.59 | 0.44 | 0.88 | 0.55 | 0.28 | 0.82 | mdac_step |
 | bias_startup (us) | <= 10 | 1.61 | 2.43 | 1.15 | 1.61 | 2.43 | 1.15 | bias_startup |
 | bias_loop (deg) | >= 45 | 70.2 | 68.4 | 72.0 | 70.2 | 68.4 | 72.0 | bias_loop |
 | boot_stress (V) | <= 1.98 | 1.832 | 1.940 | **1.989** | 1.832 | 1.940 | **1.989** | boot_stress |
-| offset (mV, worst of 20 samples) | <= 0.78 | | | | 0.40 | 0.39 | 0.70 | mdac_offset |
+| offset (mV, largest magnitude of 20 samples) | -0.78 to +0.78 | | | | 0.44 | 0.48 | 0.779 | mdac_offset |
 | dc_codes_typical (LSB) | <= 2 | | | | 0 | | | adc_dc |
-| dc_codes (LSB) | <= 2 | | | | 0 | 1 | 1 | adc_dc |
-| power (uW) | <= 800 | | | | 725 | | | adc_dc |
+| dc_codes (LSB) | <= 2 | | | | 0 | 1 | 0 | adc_dc |
+| power (uW) | <= 800 | | | | 718 | | | adc_dc |
 
 The model and logic rows come from the same run. The model's figures are worst of 20 mismatch samples where the row has samples, and nominal otherwise.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Run |
 |---|---|---|---|---|---|---|
 | noise (uV) | <= 250 | 200 | 180 | 229 | model | model |
-| sndr (dB, worst of 20 samples) | >= 55 | 60.49 | 60.65 | 60.09 | model | model |
-| sndr_nominal (dB) | >= 55 | 60.70 | 60.81 | 60.45 | model | model |
-| sndr_stretch (dB, worst of 20) | >= 58.5, stretch | 60.49 | 60.65 | 60.09 | model | model |
-| dnl_stretch (LSB, worst of 20) | <= 0.5, stretch | 0.25 | 0.25 | 0.25 | model | model |
-| model_match (LSB) | <= 1 | 0 | 1 | 1 | model and extracted | model_match |
+| sndr (dB, worst of 20 samples) | >= 55 | 60.48 | 60.69 | 60.26 | model | model |
+| sndr_nominal (dB) | >= 55 | 60.72 | 60.81 | 60.49 | model | model |
+| sndr_stretch (dB, worst of 20) | >= 58.5, stretch | 60.48 | 60.69 | 60.26 | model | model |
+| dnl_stretch (LSB, worst of 20) | <= 0.5, stretch | 0.22 | 0.25 | 0.30 | model | model |
+| model_match (LSB) | <= 1 | 0 | 1 | 0 | model and extracted | model_match |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL and gate netlist | logic_bench |
 | logic_setup_slack, logic_hold_slack (ns) | >= 0 | 186.2, 0.148 | | | placed and routed | logic_flow |
 | logic_route | 0 | 0 | | | placed and routed | logic_flow |
 
 Every row of the specification is met except boot_stress at the 1.98 V corners, where the bootstrapped switches see 1.989 V against the 1.98 V that the 1.8 V devices allow. The rest is a few mV of edge coupling on nodes that the switch holds at a rail, which ideal enables leave as well. The recorded attempts are in the design notes (bootstrapped switch), and the row stays open in signoff/pending. The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, the power by block, the area and the error budget against the model's parameters.
 
-CI (`.ci/run` on a clean clone, 8 cores) took 2,282 s of wall time for the run behind these figures, against the specification's 30-minute aim. An earlier run of the same circuits gave the same values in 2,627 s. The three configurations run side by side, and silk_turn's model bench (63 runs) and mdac_offset (60 runs) take most of it.
+CI (`.ci/run` on a clean clone, 8 cores) took 3,114 s of wall time and 330 CPU-minutes (bash's `times`, which .ci/run prints) for the run behind these figures, against the aims of 30 minutes and 180 CPU-minutes. Both aims are missed and stand in signoff/pending (cpu_time). On a 2-core machine that CPU time alone would exceed CI's 120 minutes. The three configurations run side by side, and silk_turn's model bench (63 runs), mdac_offset (60 runs) and the converter runs of adc_dc and model_match take most of it.
 
-bias_loop and boot_stress hold no drawn block, so both columns are the same circuit. adc_dc was run only with the drawn core extracted (`signoff sim signoff/silk_turn.toml adc_dc` at tt, and the nominal runs of `make dc-mismatch`).
+bias_loop and boot_stress hold no drawn block, so both columns are the same circuit. adc_dc was run only with the drawn core extracted.
 
-The drawn core alone, in `signoff run signoff/silk_turn_core.toml` (kind analog, bench core_loop: the extracted amplifier in feedback through the extracted array), passes DRC, LVS and PEX and gives 88.1, 90.1 and 83.9 dB of DC gain at tt, slow_cold and fast_hot, with 86.8, 86.9 and 86.6 degrees at 18.9, 19.2 and 18.1 MHz on that lighter load. The layouts measure 10,352 um2 (residue_amp, 1,071 fF of extracted wiring) and 9,625 um2 (cap_array, 142 fF), from that run's figures.
+The drawn core alone, in `signoff run signoff/silk_turn_core.toml` (kind analog, bench core_loop: the extracted amplifier in feedback through the extracted array), passes DRC, LVS and PEX and gives 88.1, 90.1 and 83.9 dB of DC gain at tt, slow_cold and fast_hot, with 86.8, 86.9 and 86.6 degrees at 18.9, 19.2 and 18.1 MHz on that lighter load. The layouts measure 10,656 um2 (residue_amp, 1,115 fF of extracted wiring) and 9,625 um2 (cap_array, 142 fF), from that run's figures.
 
 | residue_amp | cap_array |
 |---|---|
 | ![residue_amp layout](doc/residue_amp_layout.png) | ![cap_array layout](doc/cap_array_layout.png) |
 
-In the extracted run the loop crosses over at 17.7, 15.7 and 20.1 MHz at tt, slow_cold and fast_hot (amp_loop), the residue slews at 9.8, 7.7 and 12.5 V/us per side (mdac_step), and the bias current is 10.12, 8.80 and 12.04 uA (bias_startup). At the crossings of the specification's ranges (`signoff run signoff/silk_turn_crossings.toml`, extracted core) the amplifier keeps 91.8 dB, 79.9 degrees and 50.2 degrees of common-mode margin at ss with low R and C, the residue settles in 129.4 ns at ff with high R and C, and the bias current stays within 8.84 to 11.97 uA. The whole sweep, the comparator's offset over 20 samples and the mismatch samples of the converter are recorded in the design notes. Every open item is listed in signoff/pending, which CI prints.
+In the extracted run the loop crosses over at 17.7, 15.7 and 20.1 MHz at tt, slow_cold and fast_hot (amp_loop), the residue slews at 9.8, 7.7 and 12.4 V/us per side (mdac_step), and the bias current is 10.12, 8.80 and 12.04 uA (bias_startup). At the kept strobes of adc_dc the residue's common mode lies within 14.1, 26.7 and 19.0 mV of the thresholds' (strobe_cm_mv), and the comparators' trip points move by twice that.
+
+At the crossings of the specification's ranges (`signoff run signoff/silk_turn_crossings.toml`, extracted core) the amplifier keeps 91.8 dB, 79.8 degrees and 53.6 degrees of common-mode margin at ss with low R and C, the residue settles in 128.2 ns at ff with high R and C, and the bias current stays within 8.84 to 11.97 uA. At ff with low R and C, 1.62 V and -20 C the converter converts all eight inputs exactly, with the output common mode 0.5 mV under vcm and the residue's within 10.1 mV of the thresholds' at the kept strobes. `make dc-crossings` runs adc_dc once at each crossing of 1.62 and 1.98 V with -20 and 85 C at ss, tt and ff, where the worst code error is 1 LSB, and the crossings sweep, the comparator's offset over 20 samples and the mismatch samples of the converter are recorded in the design notes. Every open item is listed in signoff/pending, which CI prints.
 
 ## Getting started
 

@@ -55,7 +55,7 @@ A conversion takes twelve clock cycles, 24 phases of 208 ns (P1 to P24). Set A t
 | P13, P15 .. P21 | amplifies with d1, d3 .. d9 | samples the residue |
 | P14, P16 .. P20 | samples the residue | amplifies with d2, d4 .. d8 |
 
-The code is floor((D + 1024) / 2), with D = sum of d(i) 2^(10-i), so every code is one LSB (1.5625 mV) wide with a fixed -1/4 LSB offset. The comparators' offset and threshold error, up to 200 mV in all, is absorbed by the redundancy.
+The code is floor((D + 1024) / 2), with D = sum of d(i) 2^(10-i), so every code is one LSB (1.5625 mV) wide with a fixed -1/4 LSB offset. The comparators' offset and threshold error, up to 200 mV in all, is absorbed by the redundancy. Each comparator's trip point moves by twice the distance between the residue's common mode and that of its thresholds, which sit at vcm, so the amplifier holds its output common mode within 10 mV of vcm.
 
 ## Performance
 
@@ -63,29 +63,31 @@ Each figure gives its minimum, typical (tt) and maximum over the three corners, 
 
 | Figure | Limit | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Open-loop DC gain in the amplify connection | >= 70 | 81.7 | 88.0 | 89.8 | dB | extracted | amp_loop |
+| Open-loop DC gain in the amplify connection | >= 70 | 81.8 | 88.0 | 89.8 | dB | extracted | amp_loop |
 | Loop phase margin at the MDAC feedback factor | >= 60 | 82.5 | 83.0 | 83.0 | deg | extracted | amp_loop |
 | Loop crossover frequency | | 15.7 | 17.7 | 20.1 | MHz | extracted | amp_loop |
-| Loop phase margin while set B is held cleared (P23 to P12) | >= 45 | 81.8 | 82.4 | 82.4 | deg | extracted | hold_loop |
+| Loop phase margin while set B is held cleared (P23 to P12) | >= 45 | 81.8 | 82.5 | 82.5 | deg | extracted | hold_loop |
 | Gain margin of the inner loop through Cc and the cascode | >= 10 | 16.8 | 16.9 | 17.2 | dB | extracted | inner_loop |
-| Common-mode loop phase margin | >= 45 | 54.6 | 54.6 | 57.8 | deg | extracted | cm_loop |
-| Residue settling to 0.5 mV, worst of nine amplifications | <= 150 | 79.6 | 96.8 | 119.1 | ns | extracted | mdac_step |
-| Static residue error, worst of nine amplifications | <= 1.25 | 0.35 | 0.54 | 0.63 | mV | extracted | mdac_step |
-| Residue slew, each side | | 7.7 | 9.8 | 12.5 | V/us | extracted | mdac_step |
-| Input offset of a zero input, worst of 20 mismatch samples | <= 0.78 | 0.39 | 0.40 | 0.70 | mV | extracted | mdac_offset |
+| Common-mode loop phase margin | >= 45 | 58.0 | 58.0 | 63.8 | deg | extracted | cm_loop |
+| Output common mode against vcm, amplify connection | -10 to +10 | -3.4 | 1.9 | 5.8 | mV | extracted | amp_loop |
+| Residue settling to 0.5 mV, worst of nine amplifications | <= 150 | 79.2 | 97.1 | 118.1 | ns | extracted | mdac_step |
+| Static residue error, worst of nine amplifications | <= 1.25 | 0.28 | 0.55 | 0.82 | mV | extracted | mdac_step |
+| Residue slew, each side | | 7.7 | 9.8 | 12.4 | V/us | extracted | mdac_step |
+| Input offset of a zero input, largest magnitude of 20 mismatch samples | -0.78 to +0.78 | 0.44 | 0.44 | 0.779 | mV | extracted | mdac_offset |
+| Residue common mode against the thresholds' at the kept strobes | | 14.1 | 14.1 | 26.7 | mV | extracted | adc_dc |
 | Code error of eight DC inputs | <= 2 | 0 | 0 | 1 | LSB | extracted | adc_dc |
-| Power, every supply and reference pin | <= 800 at tt | 534 | 725 | 996 | uW | extracted | adc_dc |
+| Power, every supply and reference pin | <= 800 at tt | 534 | 718 | 985 | uW | extracted | adc_dc |
 | Bias start-up after a 1 us supply ramp | <= 10 | 1.15 | 1.61 | 2.43 | us | schematic | bias_startup |
 | Bias current into the amplifier | | 8.80 | 10.12 | 12.04 | uA | schematic | bias_startup |
 | Bias loop phase margin | >= 45 | 68.4 | 70.2 | 72.0 | deg | schematic | bias_loop |
 | Largest voltage on a bootstrapped switch's devices | <= 1.98 | 1.832 | 1.832 | **1.989** | V | schematic | boot_stress |
 | Input-referred noise, .noise plus kT/C | <= 250 | 180 | 200 | 229 | uV | model | model |
-| SNDR, -0.5 dBFS, worst of 20 mismatch samples | >= 55 | 60.09 | 60.49 | 60.65 | dB | model | model |
-| SNDR without mismatch | >= 55 | 60.4 | 60.7 | 60.8 | dB | model | model |
-| SFDR, worst of 20 samples | | 77.8 | 79.0 | 79.3 | dB | model | model |
-| ENOB, worst of 20 samples | | 9.69 | 9.76 | 9.78 | bit | model | model |
-| DNL, worst of 20 samples | <= 0.5 (stretch) | 0.25 | 0.25 | 0.25 | LSB | model | model |
-| INL, worst of 20 samples | | 0.27 | 0.27 | 0.30 | LSB | model | model |
+| SNDR, -0.5 dBFS, worst of 20 mismatch samples | >= 55 | 60.26 | 60.48 | 60.69 | dB | model | model |
+| SNDR without mismatch | >= 55 | 60.5 | 60.7 | 60.8 | dB | model | model |
+| SFDR, worst of 20 samples | | 77.5 | 79.6 | 79.6 | dB | model | model |
+| ENOB, worst of 20 samples | | 9.72 | 9.75 | 9.79 | bit | model | model |
+| DNL, worst of 20 samples | <= 0.5 (stretch) | 0.22 | 0.22 | 0.30 | LSB | model | model |
+| INL, worst of 20 samples | | 0.28 | 0.28 | 0.30 | LSB | model | model |
 | Model against transistors, eight DC inputs | <= 1 | 0 | 0 | 1 | LSB | model and extracted | model_match |
 | Self-checking bench failures, RTL and gate netlist | 0 | | 0 | | | logic simulation | logic_bench |
 | Outputs unknown after reset, RTL and gate netlist | 0 | | 0 | | | logic simulation | logic_bench |
@@ -93,7 +95,7 @@ Each figure gives its minimum, typical (tt) and maximum over the three corners, 
 | Hold slack, slow and fast Liberty with 5% derate | >= 0 | | 0.148 | | ns | placed and routed | logic_flow |
 | Violations after detailed routing | 0 | | 0 | | | placed and routed | logic_flow |
 
-The stretch rows print 60.09 dB against 58.5 dB for SNDR and 0.25 LSB against 0.5 LSB for DNL, both met. The bootstrapped switches see up to 1.989 V at fast_hot against the 1.98 V that the 1.8 V devices allow, a few mV of edge coupling on nodes that the switch holds at a rail (design notes, bootstrapped switch), and the row is open in signoff/pending. The power row holds at tt only, as the specification states it. At fast_hot the converter draws 996 uW, most of it the amplifier's bias currents, which rise with the bias generator's 12.0 uA there.
+The stretch rows print 60.26 dB against 58.5 dB for SNDR and 0.30 LSB against 0.5 LSB for DNL, both met. The bootstrapped switches see up to 1.989 V at fast_hot against the 1.98 V that the 1.8 V devices allow, a few mV of edge coupling on nodes that the switch holds at a rail (design notes, bootstrapped switch), and the row is open in signoff/pending. The power row holds at tt only, as the specification states it. At fast_hot the converter draws 985 uW, most of it the amplifier's bias currents, which rise with the bias generator's 12.0 uA there.
 
 ## Power by block
 
@@ -101,7 +103,7 @@ Power at tt, 1.8 V and 27 C, averaged over cycles 1 to 9 of mdac_step's sequence
 
 | Block | Power (uW) |
 |---|---|
-| residue_amp | 662.3 |
+| residue_amp | 655.2 |
 | bias_gen, with the reference ladder's share of the supply | 28.9 |
 | phase_gen and switch drivers | 23.4 |
 | mdac_switches (bootstrap charge) | 3.7 |
@@ -109,27 +111,27 @@ Power at tt, 1.8 V and 27 C, averaged over cycles 1 to 9 of mdac_step's sequence
 | chopper | 1.5 |
 | comparators, both | 1.3 |
 | cmfb | 0.0 |
-| analog total | 724.1 |
+| analog total | 717.0 |
 | adc_ctrl (typical Liberty) | 11.9 |
 
-adc_dc's own measure over seven whole conversions at tt is 725.5 uW (every supply and reference pin, CI run). The switch drivers' share rose from 9.6 to 23.4 uW with the MIM loads on the bootstrapped switches' lines.
+adc_dc's own measure over seven whole conversions at tt is 718.4 uW (every supply and reference pin, CI run). The switch drivers' share rose from 9.6 to 23.4 uW with the MIM loads on the bootstrapped switches' lines.
 
 ## Area
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| residue_amp, with its Cc | 10,352 | drawn, layout/residue_amp_layout.py (silk_turn_core) |
+| residue_amp, with its Cc | 10,656 | drawn, layout/residue_amp_layout.py (silk_turn_core) |
 | cap_array, sets A and B with dummies | 9,625 | drawn, layout/cap_array_layout.py (silk_turn_core) |
-| bias_gen | 13,000 | estimate |
-| mdac_switches | 3,929 | estimate |
-| phase_gen | 3,812 | estimate |
-| chopper | 872 | estimate |
-| cmfb | 510 | estimate |
-| comparators, both | 297 | estimate |
+| bias_gen | 13,025 | estimate |
+| mdac_switches | 3,953 | estimate |
+| phase_gen | 3,833 | estimate |
+| chopper | 876 | estimate |
+| cmfb | 511 | estimate |
+| comparators, both | 300 | estimate |
 | adc_ctrl | 6,602 (die), 2,081 of cells | placed and routed, logic_flow |
-| total | 48,999 | |
+| total | 49,381 | |
 
-The estimates come from `make area` (silk_turn/area.py). It sums each block's device area from its schematic: gate plus source and drain for every transistor, plate area for MIM capacitors and strip area for poly resistors. Transistor area is then scaled by the drawn residue amplifier's ratio of layout to transistor area (5.89, its Cc plates taken out), and passive area by 1.5 for spacing. bias_gen is dominated by its 4 pF loop capacitor and its poly resistors. Routing between the blocks is not counted.
+The estimates come from `make area` (silk_turn/area.py). It sums each block's device area from its schematic: gate plus source and drain for every transistor, plate area for MIM capacitors and strip area for poly resistors. Transistor area is then scaled by the drawn residue amplifier's ratio of layout to transistor area (5.95, its Cc plates taken out), and passive area by 1.5 for spacing. bias_gen is dominated by its 4 pF loop capacitor and its poly resistors. Routing between the blocks is not counted.
 
 | residue_amp | cap_array |
 |---|---|
@@ -145,12 +147,12 @@ The plan split the error budget into the terms below. The measured column is the
 | Next set's kT/C in the residues | 59 uV rms | 51 uV at tt, 59 uV at fast_hot | ktc_noise_uv with the input's kT/C taken out |
 | Amplifier noise, thermal, switches and flicker | 204 uV rms in four lines (130, 100, 90 and 80 uV) | 171 uV at tt, 195 uV at fast_hot | amplifier_input_noise_uv, the .noise spectrum weighted by the residues' instants, chopper signs and gains; the amplify connection puts out 299 uV rms at tt and 340 uV at fast_hot |
 | Noise total | <= 237 uV rms at fast_hot (specification 250) | 200 uV at tt, 229 uV at fast_hot | input_noise_uv |
-| Finite gain | <= 0.4 LSB peak | 0.09 LSB at tt, 0.23 LSB worst (fast_hot, 20 samples) | 1024/T, with T the loop gain at 1 kHz: 81.3 dB at tt, 72.9 dB worst |
-| Settling | 0.5 mV in 150 ns at slow_cold | time constants 5.7 to 9.6 ns over all samples but one swap fit of 20.7 ns (slow_cold), and no step left at the sampling instant that the model can resolve | tau_first_ns, tau_swap_ns, tau_later_ns; mdac_step gives 119.1 ns to 0.5 mV at slow_cold |
+| Finite gain | <= 0.4 LSB peak | 0.09 LSB at tt, 0.23 LSB worst (fast_hot, 20 samples) | 1024/T, with T the loop gain at 1 kHz: 81.3 dB at tt, 73.1 dB worst |
+| Settling | 0.5 mV in 150 ns at slow_cold | time constants 6.1 to 10.6 ns over all samples, and no step left at the sampling instant that the model can resolve | tau_first_ns, tau_swap_ns, tau_later_ns; mdac_step gives 118.1 ns to 0.5 mV at slow_cold |
 | Capacitor ratio | <= 0.4 LSB peak at 2 sigma | 0.28 LSB at 2 sigma | 512 times twice the sigma of (Cs + Cf)/Cf over 20 samples, 0.027% for the mean of both sides |
-| Sub-ADC decision error | <= 100 mV of the 200 mV redundancy | trip points 184 to 228 mV from zero, at most 28 mV from +-200 mV | trip_hi_mv and trip_lo_mv, ladder included |
-| Amplifier offset | <= 0.78 mV at the input, 20 samples | 0.39 to 0.70 mV worst at each corner | mdac_offset, extracted (row offset) |
-| Static residue error | <= 1.25 mV | -0.02, -0.01 and 0.63 mV at tt, up to 0.82 mV at fast_hot, without mismatch | static_first_mv, static_swap_mv, static_a_crossed_mv; with mismatch these carry the amplifier's offset (up to 35 mV), which the chopper turns against itself in the code |
+| Sub-ADC decision error | <= 100 mV of the 200 mV redundancy | trip points 184 to 228 mV from zero with the input at vcm, at most 28 mV from +-200 mV, and up to 53 mV more from the residue's common mode, which lies within 26.7 mV of the thresholds' at the kept strobes (slow_cold): at most 81 mV | trip_hi_mv and trip_lo_mv, ladder included; strobe_cm_mv of adc_dc, whose shift is twice its size (comparator bench) |
+| Amplifier offset | <= 0.78 mV at the input, 20 samples | 0.44 to 0.779 mV worst at each corner | mdac_offset, extracted (row offset) |
+| Static residue error | <= 1.25 mV | -0.11, -0.04 and 0.67 mV at tt, up to 1.03 mV at fast_hot, without mismatch | static_first_mv, static_swap_mv, static_a_crossed_mv; with mismatch these carry the amplifier's offset (up to 29 mV), which the chopper turns against itself in the code |
 
 ## How the model's parameters are found
 

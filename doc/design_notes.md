@@ -25,7 +25,7 @@ The R_on sweep (`make tgate-sweep`, bench tgate_ron) shows a dead zone at slow_c
 - With a separate tail for each input pair, each tail node floated during precharge to a level set by earlier inputs and unbalanced the pairs. One shared tail removed the history dependence.
 - A fast tail (w = 1.5 um, l = 0.15 um) let the common-mode kickback through 1 kohm lower the signal pair's gm against the decoupled threshold pair, an offset of 9 to 19 mV with errors at fast_hot. A weaker tail (w = 0.42 um, l = 0.6 um) brought the systematic offset under 2 mV at every corner, for about 1 ns more decision time.
 - With 2/0.4 um input devices the offset sigma over 20 samples was 14.1 mV, at the plan's 15 mV limit. 2.8/0.5 um devices give 10.2 mV.
-- The weak tail leaves the four input devices in weak inversion while the comparator decides, where their currents add as exponentials. The trip point then moves by twice the distance between the input's common mode and the thresholds' (the residue's common mode, below). With the thresholds at 1.0 and 0.8 V, a scratch sweep of the input common mode gave +-560, +-439, +-318, +-199 and +-98 mV at 0.72, 0.78, 0.84, 0.90 and 0.96 V, within 14 mV of each other at tt, ss with 1.62 V and -20 C and ff at both supplies. The bench comparator searches the trip points again with the input at 0.805 V: +-388 mV at tt and +-393 mV at ff, low R and C, 1.62 V, -20 C.
+- The weak tail leaves the four input devices in weak inversion while the comparator decides, where their currents add as exponentials. The trip point then moves by twice the distance between the input's common mode and the thresholds' (the residue's common mode, below). With the thresholds at 1.0 and 0.8 V, a scratch sweep of the input common mode gave +-560, +-439, +-318, +-199 and +-98 mV at 0.72, 0.78, 0.84, 0.90 and 0.96 V, within 15 mV of each other at tt, ss with 1.62 V and -20 C, ff with 1.62 V and -20 C and ff with 1.98 V and 85 C. The bench comparator searches the trip points again with the input at 0.805 V: +-388 mV at tt and +-393 mV at ff, low R and C, 1.62 V, -20 C.
 
 ## Common mode of the summing nodes
 
@@ -95,11 +95,12 @@ mdac_step now runs adc_core itself, driven by the controller's levels, through t
 
 ## Residue common mode at the comparators
 
-adc_dc at ff with low R and C, 1.62 V and -20 C, a crossing that no bench ran before, converted +0.1289 V to 591 against 594 and five more inputs 1 LSB off, 3 LSB in all (extracted core, `signoff sim signoff/silk_turn_crossings.toml adc_dc`). The amplifier's output common mode sat 62 mV under vcm there, and the residue up to 90 mV under the thresholds' common mode at the kept strobes (0.805 V at the lowest, read 1 ns before the strobe in a scratch copy of adc_dc that saved the comparators' inputs and thresholds). The comparators' trip points follow that distance at twice its size (comparator, above), so a residue near +-0.4 V got d = 0 and the next one left the range.
+adc_dc at ff with low R and C, 1.62 V and -20 C, a crossing that no bench ran before, converted +0.1289 V to 591 against 594 and five more inputs 1 LSB off, 3 LSB in all (extracted core, `signoff sim signoff/silk_turn_crossings.toml adc_dc`). The amplifier's output common mode sat 62 mV under vcm there, and the residue up to 92 mV under the thresholds' common mode at the kept strobes (0.805 V at the lowest, read 1 ns before the strobe in a scratch copy of adc_dc that saved the comparators' inputs and thresholds). The comparators' trip points follow that distance at twice its size (comparator, above), so a residue near +-0.4 V got d = 0 and the next one left the range.
 
 - The common-mode pair drained its vbcm unit to ground and its three cmc units into the sinks' replica, about 0.9 V apart in drain voltage. DIBL of the 0.15 um devices set their split at cmc = vbcm (19.3 uA in the vbcm unit against 5.1 uA in each cmc unit at tt, schematic), and the split moved with process and temperature. The settled output common mode in amp_loop (extracted core, amp_loop of a scratch configuration at the twelve crossings) ran from -63 mV at ff, -20 C to +49 mV at ss, 85 C, where the CMFB's budget is 10 mV. The split that balances the folding nodes moves by only about 1% between ff at -20 C, tt and ss at 85 C.
-- The pair now has four 5 um units a side, and its vbcm half drains into a copy of the sinks' replica (8 by 0.5 um on 11.25 um of poly), so both halves see the same drain voltage and split the tail evenly at cmc = vbcm at every corner. The tail is 64 um, 31 uA at tt, twice the replica current that balances the folding nodes. vbcm comes from three diode fingers instead of one (0.49 to 0.59 V), which gives the tail 140 mV at ss, 1.62 V, -20 C, where it had 85 mV (L6 of the low-noise stage's review). A first try with the one-finger diode left -11 mV there (schematic).
-- The output common mode is now -3.4 to +5.8 mV over the twelve crossings (extracted core, `make dc-crossings`), and the common-mode loop's margin rose to 58.0, 60.2 and 63.8 degrees at tt, slow_cold and fast_hot. amp_loop prints output_cm_mv, which the project row output_cm holds to +-10 mV at every corner and at two crossings. adc_dc prints strobe_cm_mv, the largest distance between the comparators' input and threshold common modes at the kept strobes. At the failing crossing it is 12.8 mV (-89.6 mV before, both from the scratch copy's saved waveforms), and adc_dc converts all eight inputs exactly, a row of silk_turn_crossings from now on.
+- The pair now has four 5 um units a side, and its vbcm half drains into a copy of the sinks' replica (8 by 0.5 um on 11.25 um of poly), so both halves see the same drain voltage and split the tail evenly at cmc = vbcm at every corner. The tail is 64 um, 31 uA at tt, twice the replica current that balances the folding nodes. vbcm comes from three diode fingers instead of one (0.49 to 0.59 V), which gives the tail 140 mV at ss, 1.62 V, -20 C, where it had 85 mV. A first try with the one-finger diode left -11 mV there (schematic).
+- The output common mode is now -3.4 to +5.8 mV over the twelve crossings (extracted core, `make dc-crossings`), and the common-mode loop's margin rose to 58.0, 60.2 and 63.8 degrees at tt, slow_cold and fast_hot. amp_loop prints output_cm_mv, which the project row output_cm holds to +-10 mV at every corner and at two crossings. adc_dc prints strobe_cm_mv, the largest distance between the comparators' input and threshold common modes at the kept strobes. At the failing crossing it is 10.1 mV (silk_turn_crossings in CI), against 92.4 mV before, read the same way from the scratch copy's saved waveforms, and adc_dc converts all eight inputs exactly, a row of silk_turn_crossings from now on.
+- What is left is the common mode's drift within a conversion. At slow_cold adc_dc finds the residue up to 26.7 mV under the thresholds at the kept strobes (CI), against -3.4 mV for the settled amplify connection. A scratch copy of adc_dc that saved the comparators' inputs and thresholds shows the residue's common mode at 0.894 V for r1 and falling, by r7 to r9, to 0.864 to 0.882 V, while the threshold taps fall 2 to 24 mV under vcm from the comparators' kickback into the ladder. The trip points move by up to 53 mV from it, which with the ladder's and the comparators' own 28 mV stays inside the 200 mV redundancy.
 - The strobe figure was first read on the first point after the strobe rose, where the comparators' own kickback had already pulled their inputs down by up to 100 mV. It is read 1 ns before the strobe.
 
 `make dc-crossings` ran adc_dc once at each crossing of 1.62 and 1.98 V with -20 and 85 C at ss (high R and C), tt and ff (low R and C), with the core extracted. The eight inputs are adc_dc's, whose ideal codes are 12, 1007, 192, 845, 344, 594, 499 and 727.
@@ -136,30 +137,32 @@ Four mismatch samples at fast_hot lost up to 3 LSB at -0.7812 V, the first input
 
 ## Crossings
 
-Each block's shortest bench ran once at the crossings of the specification's ranges (`make crossings`, configuration sweeps/crossings.toml, 3,062 s of user CPU time), with the amplifier and the capacitor array extracted and the rest on its schematic. High and low R and C pair the kit's resistor and capacitor corners with the transistor corner.
+Each block's shortest bench ran once at the crossings of the specification's ranges (`make crossings`, configuration sweeps/crossings.toml), with the amplifier and the capacitor array extracted and the rest on its schematic. ff at 1.62 V and -20 C joined the sweep after the converter missed its codes there (residue common mode, above). High and low R and C pair the kit's resistor and capacitor corners with the transistor corner, and the ss and ff columns without them take the corners' own pairing, high for ss and low for ff.
 
-| Figure | ss, 1.98 V, -20 C | ff, 1.62 V, 85 C | ss, low R and C, 1.62 V, -20 C | ff, high R and C, 1.98 V, 85 C |
-|---|---|---|---|---|
-| dc_gain (dB), amp_loop | 86.73 | 77.95 | 86.9 | 78.55 |
-| phase_margin (deg), amp_loop | 80.59 | 78.2 | 75.87 | 81.93 |
-| crossover (MHz), amp_loop | 15.84 | 17.74 | 23.98 | 11.43 |
-| cm phase margin (deg), cm_loop | 81.37 | 79.8 | 76.57 | 83.23 |
-| settling (ns), mdac_step | 110.5 | 85.72 | 72.58 | 134.1 |
-| static error (mV), mdac_step | 0.7429 | 0.3486 | 0.5017 | 0.7053 |
-| slew (V/us), mdac_step | 7.243 | 10.93 | 11.93 | 6.746 |
-| offset, nominal (mV), mdac_offset | 0.2249 | 0.1767 | 0.1943 | 0.2909 |
-| bias current (uA), bias_startup | 8.948 | 11.86 | 11.97 | 8.838 |
-| start-up (us), bias_startup | 1.677 | 1.479 | 2.067 | 1.397 |
-| bias loop margin (deg), bias_loop | 68.12 | 72.21 | 67.88 | 72.76 |
-| comparator decision (ns), comparator | 1.824 | 1.633 | 2.211 | 1.441 |
-| comparator errors, comparator | 0 | 0 | 0 | 0 |
-| bootstrapped R_on (ohm), boot_ron | 286.8 | 424.5 | 439 | 304.6 |
-| injection (mV), boot_ron | -6.025 | -6.693 | -6.055 | -6.483 |
-| switch stress (V), boot_stress | 2.01 | 1.728 | 1.907 | 1.999 |
-| edge order margin (ns), phase_order | 0.507 | 0.68 | 0.83 | 0.478 |
-| non-overlap (ns), phase_order | 3.439 | 4.702 | 5.703 | 3.275 |
+| Figure | ss, 1.98 V, -20 C | ff, 1.62 V, 85 C | ff, 1.62 V, -20 C | ss, low R and C, 1.62 V, -20 C | ff, high R and C, 1.98 V, 85 C |
+|---|---|---|---|---|---|
+| dc_gain (dB), amp_loop | 90.53 | 81.91 | 86.57 | 91.75 | 81.15 |
+| phase_margin (deg), amp_loop | 83.61 | 81.64 | 82.03 | 79.81 | 84.49 |
+| crossover (MHz), amp_loop | 17.06 | 18.92 | 23.49 | 25.42 | 12.32 |
+| output common mode against vcm (mV), amp_loop | 0.247 | 5.711 | -0.5273 | -8.519 | 6.868 |
+| cm phase margin (deg), cm_loop | 55.32 | 63.03 | 60.68 | 53.61 | 68.21 |
+| settling (ns), mdac_step | 106.9 | 84.54 | 79.29 | 74.21 | 128.2 |
+| static error (mV), mdac_step | 0.7948 | 0.4837 | 0.5166 | 0.3828 | 0.6757 |
+| slew (V/us), mdac_step | 8.299 | 11.78 | 11.99 | 12.6 | 7.53 |
+| offset, nominal (mV), mdac_offset | 0.05314 | -0.02675 | 0.04543 | 0.08003 | 0.05261 |
+| bias current (uA), bias_startup | 8.948 | 11.86 | 10.91 | 11.97 | 8.838 |
+| start-up (us), bias_startup | 1.678 | 1.479 | 1.651 | 2.067 | 1.396 |
+| bias loop margin (deg), bias_loop | 68.12 | 72.21 | 65.98 | 67.88 | 72.76 |
+| comparator decision (ns), comparator | 1.824 | 1.633 | 1.44 | 2.211 | 1.441 |
+| comparator errors, comparator | 0 | 0 | 0 | 0 | 0 |
+| comparator trip point with the input at 0.805 V (mV), comparator | 388.8 | 387.2 | 392.8 | 388.8 | 386.2 |
+| bootstrapped R_on (ohm), boot_ron | 286.8 | 424.5 | 313.4 | 439 | 304.6 |
+| injection (mV), boot_ron | -6.025 | -6.693 | -6.622 | -6.055 | -6.483 |
+| switch stress (V), boot_stress | 1.989 | 1.698 | 1.791 | 1.908 | 1.987 |
+| edge order margin (ns), phase_order | 0.507 | 0.68 | 0.614 | 0.83 | 0.478 |
+| non-overlap (ns), phase_order | 3.439 | 4.702 | 4.491 | 5.703 | 3.274 |
 
-Before the mends of this round, amp_loop and cm_loop latched with both outputs at the supply at ss with low R and C (the common-mode pair), the bias current was 13.66 and 7.44 uA at the two passives-against-transistors crossings, and mdac_step settled in 147.6 ns at ff with high R and C. Those three cases are rows of signoff/silk_turn_crossings.toml now, with the bias current held to +-25% of typical at both. The bootstrapped switch stays above 1.98 V at the two 1.98 V crossings (2.010 and 1.999 V), on the driver floor described under the bootstrapped switch, and stands open.
+Before the mends of this round, amp_loop and cm_loop latched with both outputs at the supply at ss with low R and C (the common-mode pair), the bias current was 13.66 and 7.44 uA at the two passives-against-transistors crossings, and mdac_step settled in 147.6 ns at ff with high R and C. Those three cases are rows of signoff/silk_turn_crossings.toml now, with the bias current held to +-25% of typical at both. The bootstrapped switch stays above 1.98 V at the two 1.98 V crossings (1.989 and 1.987 V), on the driver floor described under the bootstrapped switch, and stands open.
 
 ## Mismatch records
 
@@ -251,7 +254,7 @@ The second drawn first stage was sized against the error budget's noise lines at
 
 - The folding sinks are five 8 by 0.5 um fingers a side on 2.25 um of high_po_0p35 each side (about 0.18 V), fed by a one-finger replica at the same density. The poly carries the noise that a low-gm/Id device would, within the 0.56 V that the output nfet's gate leaves at fast_hot.
 - The pfet loads are degenerated the same way. The nfet cascodes are 49 by 0.35 um at about 32 uA (0.69 mS at tt, 0.73 mS at fast_hot), because Cc into the folding node passes their own noise to the output up to the inner loop's natural frequency.
-- Common-mode control acts on the sinks' common gate. The cmc side of the common-mode pair (three 5 um units against one on vbcm, on a 36 uA tail) feeds the sinks' replica, so its noise is common to both sides and no common-mode device feeds a folding node. With the input pair cut off it can take the sinks from zero to 1.3 times their nominal current, which keeps the loop's authority (third review, F6).
+- Common-mode control acts on the sinks' common gate. The cmc half of the common-mode pair feeds the sinks' replica, so its noise is common to both sides and no common-mode device feeds a folding node. The pair has four 5 um units a side on a 31 uA tail, and its vbcm half drains into a copy of the replica (residue common mode at the comparators, above). With the input pair cut off it can take the sinks from zero to twice their nominal current, which keeps the loop's authority (third review, F6).
 - Each cascode bias is a replica of its cascode at the same density, shifted by a drop on poly.
 
 ### Noise record
@@ -300,12 +303,12 @@ The CI run named in the README gives, with the core extracted:
 | Target | Figure | Met |
 |---|---|---|
 | noise at most 237 uV at every corner | 200, 180 and 229 uV at tt, slow_cold and fast_hot (model) | yes |
-| settling at most 135 ns at every corner and at ff with high R and C | 96.8, 119.1 and 79.6 ns, and 129.4 ns at that crossing | yes |
+| settling at most 135 ns at every corner and at ff with high R and C | 97.1, 118.1 and 79.2 ns, and 128.2 ns at that crossing | yes |
 | phase margin 65 to 80 degrees | 83.0, 82.5 and 82.7 degrees | no, up to 3 degrees above |
-| DC gain at least 76 dB | 88.0, 89.8 and 81.7 dB | yes |
-| power at most 756 uW at tt | 725 uW | yes, so the amplifier is not powered down in track |
+| DC gain at least 76 dB | 88.0, 89.8 and 81.8 dB | yes |
+| power at most 756 uW at tt | 718 uW | yes, so the amplifier is not powered down in track |
 
-The phase margin is above its range because the output stage's pole lies far above the 16 to 20 MHz crossover. Settling meets its target with it, so the margin was left as it is. The common-mode loop now passes through the sinks' replica and their common gate. Its phase margin is 54.6 to 57.8 degrees over the corners and 50.2 degrees at ss with low R and C, against about 80 degrees with the first drawn stage, and it still meets its 45 degrees. At fast_hot the converter draws 996 uW, which the specification's power row, stated at tt, does not hold.
+The phase margin is above its range because the output stage's pole lies far above the 16 to 20 MHz crossover. Settling meets its target with it, so the margin was left as it is. The common-mode loop now passes through the sinks' replica and their common gate. Its phase margin is 58.0 to 63.8 degrees over the corners and 53.6 degrees at ss with low R and C with the balanced common-mode pair, against about 80 degrees with the first drawn stage, and it still meets its 45 degrees. At fast_hot the converter draws 985 uW, which the specification's power row, stated at tt, does not hold.
 
 ### Design failures on the way
 
