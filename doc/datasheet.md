@@ -150,7 +150,7 @@ The plan split the error budget into the terms below. The measured column is the
 | Finite gain | <= 0.4 LSB peak | 0.09 LSB at tt, 0.23 LSB worst (fast_hot, 20 samples) | 1024/T, with T the loop gain at 1 kHz: 81.3 dB at tt, 73.1 dB worst |
 | Settling | 0.5 mV in 150 ns at slow_cold | time constants 6.1 to 10.6 ns over all samples, and no step left at the sampling instant that the model can resolve | tau_first_ns, tau_swap_ns, tau_later_ns; mdac_step gives 118.1 ns to 0.5 mV at slow_cold |
 | Capacitor ratio | <= 0.4 LSB peak at 2 sigma | 0.28 LSB at 2 sigma | 512 times twice the sigma of (Cs + Cf)/Cf over 20 samples, 0.027% for the mean of both sides |
-| Sub-ADC decision error | <= 100 mV of the 200 mV redundancy | trip points 184 to 228 mV from zero with the input at vcm, at most 28 mV from +-200 mV, and up to 53 mV more from the residue's common mode, which lies within 26.7 mV of the thresholds' at the kept strobes (slow_cold): at most 81 mV | trip_hi_mv and trip_lo_mv, ladder included; strobe_cm_mv of adc_dc, whose shift is twice its size (comparator bench) |
+| Sub-ADC decision error | <= 100 mV of the 200 mV redundancy | trip points 184 to 228 mV from zero with the input at vcm, at most 28 mV from +-200 mV, and up to 53 mV more from the residue's common mode, which lies within 26.7 mV of the thresholds' at the kept strobes (slow_cold): at most 81 mV without mismatch. Four mismatch samples take the distance to 54.9 mV at slow_cold (make dc-mismatch), a shift of up to 110 mV, past this line but inside the redundancy | trip_hi_mv and trip_lo_mv, ladder included; strobe_cm_mv of adc_dc, whose shift is twice its size (comparator bench) |
 | Amplifier offset | <= 0.78 mV at the input, 20 samples | 0.44 to 0.779 mV worst at each corner | mdac_offset, extracted (row offset) |
 | Static residue error | <= 1.25 mV | -0.11, -0.04 and 0.67 mV at tt, up to 1.03 mV at fast_hot, without mismatch | static_first_mv, static_swap_mv, static_a_crossed_mv; with mismatch these carry the amplifier's offset (up to 29 mV), which the chopper turns against itself in the code |
 

@@ -178,24 +178,29 @@ Comparator offset over 20 fixed-seed mismatch samples (`make comparator-bench`, 
 
 The sigma stays under the plan's 15 mV at every corner, and three sigma (35 mV) is inside the 45 mV share of the redundancy.
 
-With the first drawn stage, the whole converter with the drawn amplifier and capacitor array extracted converts the eight DC inputs with four fixed-seed mismatch samples at slow_cold and fast_hot (`make dc-mismatch`, bench adc_dc). Before the clears after reset (first conversion, above), sample 4 at fast_hot lost 3 LSB and sample 3 lost 2 LSB at -0.7812 V, and every nominal run lost 1 LSB there. With them, the table gives the worst code error and every input that missed its ideal code.
+The whole converter, with the drawn amplifier and capacitor array extracted, converts the eight DC inputs with four fixed-seed mismatch samples at each corner (`make dc-mismatch`, bench adc_dc, with the balanced common-mode pair). The table gives the worst code error, every input that missed its ideal code, the largest distance between the residue's and the thresholds' common modes at the kept strobes (strobe_cm_mv) and the power. The target's power row holds at tt only, so the make target ends with an error at fast_hot, where that row is printed as missed.
 
-| Corner | Run | Worst (LSB) | Inputs off their ideal code (V: LSB) | Power (uW) |
-|---|---|---|---|---|
-| slow_cold | nominal | 1 | +0.52: -1, -0.0195: +1 | 370 |
-| slow_cold | sample 1 | 0 | | 366 |
-| slow_cold | sample 2 | 0 | | 373 |
-| slow_cold | sample 3 | 0 | | 352 |
-| slow_cold | sample 4 | 1 | +0.52: -1, +0.3359: -1 | 402 |
-| fast_hot | nominal | 0 | | 688 |
-| fast_hot | sample 1 | 1 | +0.52: -1 | 684 |
-| fast_hot | sample 2 | 1 | -0.0195: +1 | 690 |
-| fast_hot | sample 3 | 0 | | 660 |
-| fast_hot | sample 4 | 0 | | 732 |
+| Corner | Run | Worst (LSB) | Inputs off their ideal code (V: LSB) | Strobe common mode (mV) | Power (uW) |
+|---|---|---|---|---|---|
+| tt | nominal | 0 | | 14.1 | 718 |
+| tt | sample 1 | 1 | +0.52: -1 | 13.9 | 740 |
+| tt | sample 2 | 0 | | 17.0 | 700 |
+| tt | sample 3 | 1 | +0.52: -1 | 19.0 | 714 |
+| tt | sample 4 | 1 | +0.52: -1 | 33.4 | 746 |
+| slow_cold | nominal | 1 | +0.52: -1, -0.2617: +1, -0.0195: +1 | 26.7 | 534 |
+| slow_cold | sample 1 | 1 | +0.52: -1, -0.0195: +1, +0.3359: -1 | 28.5 | 552 |
+| slow_cold | sample 2 | 1 | +0.52: -1, -0.2617: +1, -0.0195: +1 | 41.8 | 520 |
+| slow_cold | sample 3 | 1 | +0.52: -1, +0.3359: -1 | 48.5 | 530 |
+| slow_cold | sample 4 | 1 | +0.7734: -1, +0.52: -1, +0.3359: -1 | 54.9 | 556 |
+| fast_hot | nominal | 0 | | 19.0 | 985 |
+| fast_hot | sample 1 | 0 | | 15.2 | 1011 |
+| fast_hot | sample 2 | 0 | | 16.5 | 962 |
+| fast_hot | sample 3 | 1 | +0.52: -1 | 15.7 | 977 |
+| fast_hot | sample 4 | 1 | +0.52: -1 | 41.2 | 1018 |
 
-Every run is within the specification's 2 LSB. The nominal run at tt gives 0 LSB and 498 uW (`signoff sim signoff/silk_turn.toml adc_dc --corner tt`).
+Every run is within the specification's 2 LSB. The misses are analog errors of a fraction of an LSB, not decisions: +0.52 V lies 0.05 LSB above its code's lower edge by the ideal conversion, and the other inputs 0.23 to 0.28 LSB from their nearest edge. Mismatch adds up to 28 mV to the strobe common mode (slow_cold sample 4), where the trip points move by up to 110 mV. With the comparators' own offset that still leaves the decisions inside the 200 mV redundancy, but not inside the error budget's 100 mV for the sub-ADC.
 
-With the low-noise first stage, the tt part of `make dc-mismatch` (`signoff sim signoff/silk_turn.toml adc_dc --corner tt --samples 4`, extracted core) gives every one of the eight codes equal to its ideal code in the nominal run and in all four samples, at 725.5 uW nominal and 701.9, 722.0, 745.8 and 763.6 uW in samples 1 to 4. slow_cold and fast_hot were not rerun with this stage.
+The records of earlier circuits are in the history of this file. With the first drawn stage, four samples at slow_cold and fast_hot lost up to 1 LSB once the clears after reset were in (first conversion, above), and with the low-noise first stage and the earlier common-mode pair the tt run and its four samples converted every input exactly.
 
 ## Benches
 
