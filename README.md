@@ -54,7 +54,7 @@ The model and logic rows come from the same run. The model's figures are worst o
 
 Every row of the specification is met except boot_stress at the 1.98 V corners, where the bootstrapped switches see 1.989 V against the 1.98 V that the 1.8 V devices allow. The rest is a few mV of edge coupling on nodes that the switch holds at a rail, which ideal enables leave as well. The recorded attempts are in the design notes (bootstrapped switch), and the row stays open in signoff/pending. The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, the power by block, the area and the error budget against the model's parameters.
 
-CI (`.ci/run` on a clean clone, 8 cores) took 3,197 s of wall time and 348 CPU-minutes (bash's `times`, which .ci/run prints) for the run behind these figures, against the aims of 30 minutes and 180 CPU-minutes. An earlier run of the same circuits gave the same values in 3,114 s and 330 CPU-minutes. Both aims are missed and stand in signoff/pending (cpu_time). On a 2-core machine that CPU time alone would exceed CI's 120 minutes. The three configurations run side by side, and silk_turn's model bench (63 runs), mdac_offset (60 runs) and the converter runs of adc_dc and model_match take most of it.
+CI (`.ci/run` on a clean clone, 8 cores) took 3,197 s of wall time and 348 CPU-minutes (bash's `times`, which .ci/run prints) for the run behind these figures, against the aims of 30 minutes and 180 CPU-minutes. An earlier run of the same circuits gave the same values in 3,114 s and 330 CPU-minutes, and a later one on a clean clone of d34c57e gave them in 5,972 s and 620 CPU-minutes, the same simulations at 1.8 times the CPU time. Both aims are missed and stand in signoff/pending (cpu_time). On a 2-core machine that CPU time alone would exceed CI's 120 minutes. The three configurations run side by side, and silk_turn's model bench (63 runs), mdac_offset (60 runs) and the converter runs of adc_dc and model_match take most of it.
 
 bias_loop and boot_stress hold no drawn block, so both columns are the same circuit. adc_dc was run only with the drawn core extracted.
 
